@@ -1,0 +1,50 @@
+PYTHON := .venv/bin/python
+LAZCELL := PYTHONPATH=src $(PYTHON) -m lazcell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := signoff/primitives.toml signoff/multiplier.toml
+
+.PHONY: all build gds test pytest check-layout signoff pending clean
+
+all: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+.venv/ready: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check $$(python3 -c 'import tomllib; \
+		project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+		print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+	touch $@
+
+# the generator rewrites a file only when its bytes change, so magic reruns only where needed
+build: .venv/ready
+	$(LAZCELL) build
+	@$(MAKE) --no-print-directory gds
+
+gds: $(patsubst build/magic/%.tcl,build/gds/%.gds,$(wildcard build/magic/*.tcl))
+
+build/gds/%.gds: build/magic/%.tcl
+	@mkdir -p build/gds
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
+	@test $@ -nt $< || { echo "magic left no new $@ (see build/magic/$*.log)"; exit 1; }
+
+check-layout: build
+	$(LAZCELL) check-layout signoff/primitives.toml
+
+pytest: .venv/ready
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || exit 1; \
+		echo "time: $$config $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+test: pytest check-layout signoff pending
+
+clean:
+	rm -rf build
