@@ -48,6 +48,8 @@ class Footprint:
     @classmethod
     def from_json(cls, data):
         try:
+            if sorted(data["terminals"]) != ["d", "g", "s"]:
+                raise KeyError("terminals must be exactly d, g and s")
             return cls(
                 model=data["model"],
                 params=tuple(tuple(item) for item in data["params"]),
@@ -57,8 +59,8 @@ class Footprint:
                 terminals={name: Rect(*rect) for name, rect in data["terminals"].items()},
                 layers={name: [Rect(*rect) for rect in rects] for name, rects in data["layers"].items()},
             )
-        except (KeyError, TypeError, ValueError) as error:
-            raise FootprintError(f"footprint cache entry is damaged: {error}") from error
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise FootprintError(f"footprint cache entry is damaged: {error!r}") from error
 
 
 def device_params(w, l, gate_contact="top"):
@@ -88,9 +90,12 @@ def parse_mag(text):
         if not words:
             continue
         if words[0] == "magscale":
-            if len(words) != 3:
-                raise FootprintError(f"line {number}: bad magscale line")
-            scale = int(words[1]) / int(words[2])
+            try:
+                scale = int(words[1]) / int(words[2])
+            except (IndexError, ValueError, ZeroDivisionError) as error:
+                raise FootprintError(f"line {number}: bad magscale line {line!r}") from error
+            if len(words) != 3 or scale <= 0:
+                raise FootprintError(f"line {number}: bad magscale line {line!r}")
         elif words[0] == "<<":
             layer = words[1] if len(words) == 3 and words[2] == ">>" else None
             if layer is None:
@@ -186,7 +191,11 @@ def get(device, w, l, gate_contact="top", kit="sky130A", cache="build/footprints
     cache = Path(cache)
     entry = cache / f"{key}.json"
     if entry.is_file():
-        return Footprint.from_json(json.loads(entry.read_text()))
+        try:
+            data = json.loads(entry.read_text())
+        except json.JSONDecodeError as error:
+            raise FootprintError(f"footprint cache entry {entry} is not valid JSON: {error}") from error
+        return Footprint.from_json(data)
 
     folder = cache / key
     folder.mkdir(parents=True, exist_ok=True)

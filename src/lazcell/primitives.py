@@ -166,8 +166,11 @@ def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A
     for row_index, row in enumerate(pattern):
         row_units = []
         for column, key in enumerate(row):
-            neighbour = row[1] if column == 0 else row[-2] if key == "dummy" else key
-            fp = prints[neighbour]
+            # a dummy copies the unit beside it
+            if key == "dummy":
+                fp = prints[row[1] if column == 0 else row[-2]]
+            else:
+                fp = prints[key]
             if key == "dummy":
                 unit_name = f"dummy_{dummy_count}"
                 dummy_count += 1

@@ -1,0 +1,43 @@
+# lazcell
+
+lazcell is a Python library that writes Magic Tcl for sky130 layout primitives and composes analog blocks from them. Its first block is a current-mode four-quadrant translinear multiplier, Iout = Ix·Iy/IB with IB = 10 uA on one 1.8 V supply, after the multiplier of "Low Voltage High Performance CMOS Current Mode Four-Quadrant Analog Multiplier Circuit" (sections 2.1 and 2.2). A beta-multiplier bias cell follows it.
+
+Every layout is drawn from source. The generators place Magic's own sky130 device generators (`magic::gencell`), route them on li1, metal1 and metal2, and write the Tcl, the netlist and a check manifest of each cell from the same objects.
+
+## Use
+
+Two commands do all set-up on a fresh machine with the tools listed below.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/` and runs a whole `signoff run` on each configuration |
+| `make test` | runs pytest, `make check-layout` and `signoff run` on every configuration (failing on FAIL or ERROR), and prints `signoff/pending` |
+
+Each target creates `.venv` first and installs numpy, scipy, spicelib, gdstk, sympy and pytest into it. Every one of these packages was served by PyPI, so nothing stands in for a missing one.
+
+The machine must have Magic, Netgen and ngspice on the PATH, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool and never wraps or edits it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Cells
+
+| cell | generator | contents |
+|---|---|---|
+| `quad_n_row` | `quad` | nfet_01v8 loop quad, M1 to M4 at W = 2 um, L = 1 um, two units each, common-centroid in one row with end dummies, in a p-tap ring |
+| `quad_n_two_rows` | `quad` | the same quad in two rows, with M3 and M4 at W = 4 um |
+| `quad_p_row` | `quad` | pfet_01v8 loop quad in one row, in an n-well with an n-tap ring |
+
+The instances are listed in `design/primitives.toml`. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
+
+## Layout checks
+
+`make check-layout` reads the manifest of every cell of `signoff/primitives.toml` and checks two things that sign-off does not. The area-weighted gate centroids of the devices of each matched group must agree within 10 nm in x and y, and the tap, li1 and metal1 of each ring must each close around the rectangle that the ring guards. It prints `centroid mismatch` or `ring open` on a failure and the numbers of groups and rings it checked.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks` |
+| `design/` | the primitive instances to build |
+| `signoff/` | the sign-off configurations, the copies of the locked limits, and `pending` |
+| `tests/` | pytest tests, with `fixtures/` (files written by tools) and `faults/` (planted faults) |
+| `doc/` | the design review table |
+| `build/` | everything built, never committed |
