@@ -3,10 +3,17 @@ LAZCELL := PYTHONPATH=src $(PYTHON) -m lazcell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all build gds test pytest check-layout signoff pending clean
+.PHONY: all build gds test pytest check-layout signoff pending sim layout-check clean
+
+
+# which configuration holds each bench
+BENCH_CONFIG = $(if $(filter mirror fvf quad,$(BENCH)),signoff/primitives.toml,signoff/multiplier.toml)
+CORNER ?= tt_27
 
 all: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+include xschem.mk
 
 .venv/ready: pyproject.toml
 	python3 -m venv .venv
@@ -18,7 +25,7 @@ all: build
 # the generator rewrites a file only when its bytes change, so magic reruns only where needed
 build: .venv/ready
 	$(LAZCELL) build
-	@$(MAKE) --no-print-directory gds
+	@$(MAKE) --no-print-directory gds benches
 
 gds: $(patsubst build/magic/%.tcl,build/gds/%.gds,$(wildcard build/magic/*.tcl))
 
@@ -39,6 +46,13 @@ signoff: build
 		signoff run $$config || exit 1; \
 		echo "time: $$config $$(( $$(date +%s) - start )) s"; \
 	done
+
+sim: build
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt_27]"; exit 1; }
+	signoff sim $(BENCH_CONFIG) $(BENCH) --corner $(CORNER)
+
+layout-check: build
+	@for config in $(CONFIGS); do signoff run $$config --only drc,lvs,pex,spec || exit 1; done
 
 pending:
 	@echo "open items (signoff/pending):"

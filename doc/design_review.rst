@@ -81,7 +81,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - medium
      - The only design loop was a whole sign-off of about 40 minutes, so an issue that needs several iterations does not fit in three hours.
      - ``make sim`` runs one testbench at one corner, and ``make layout-check`` runs only drc, lvs, pex and spec. One whole run closes an issue.
-     - The ``make sim`` and ``make layout-check`` targets, used in every design issue (not built yet).
+     - The ``make sim`` and ``make layout-check`` targets, built with the mirror bench and used in every later design issue.
    * - DR15
      - medium
      - A headroom check at IB misses the worst stack, at the edge of the grid, where M3 carries 22.5 uA and needs about 1.28 V of VGS at ss_m40.

@@ -1,5 +1,6 @@
 import os
 import re
+import tomllib
 import subprocess
 import sys
 from pathlib import Path
@@ -28,7 +29,7 @@ def build(folder):
 
 def outputs(folder):
     return {path.relative_to(folder): path.read_bytes()
-            for suffix in ("tcl", "spice", "json") for path in (folder / "build").rglob(f"*.{suffix}")}
+            for suffix in ("tcl", "spice", "json", "sym") for path in (folder / "build").rglob(f"*.{suffix}")}
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +52,10 @@ def footprints(builds):
 def test_build_is_reproducible(builds):
     first, second = outputs(builds / "a"), outputs(builds / "b")
     assert sorted(first) == sorted(second)
-    assert len([path for path in first if path.parts[1] == "magic"]) == 3
+    design = tomllib.loads(Path("design/primitives.toml").read_text())
+    cells = sum(len(entries) for entries in design.values())
+    assert len([path for path in first if path.parts[1] == "magic"]) == cells
+    assert len([path for path in first if path.parts[1] == "xschem"]) == cells
     assert len([path for path in first if path.match("footprints/*.json")]) == 3
     for path in first:
         assert first[path] == second[path], path

@@ -19,6 +19,10 @@ def catalogue(path=DESIGN, cache="build/footprints"):
                  for key in primitives.QUAD_DEVICES}
         cells.append(primitives.quad(entry["name"], entry["device"], sizes, rows=entry.get("rows", 1),
                                      dummies=entry.get("dummies", True), cache=cache))
+    for entry in data.get("mirror", []):
+        cells.append(primitives.mirror(entry["name"], entry["device"], entry["w"], entry["l"],
+                                       entry["input"], entry["outputs"],
+                                       dummies=entry.get("dummies", True), cache=cache))
     return cells
 
 

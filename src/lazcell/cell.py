@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .geometry import Rect, bounding, um
 from .magic import TclWriter, kit_info
+from .symbol import symbol_text
 
 
 @dataclass
@@ -123,6 +124,7 @@ class Cell:
             build / "magic" / f"{self.name}.tcl": self.tcl(f"../gds/{self.name}.gds"),
             build / "netlists" / f"{self.name}.spice": self.spice(),
             build / "manifests" / f"{self.name}.json": json.dumps(self.manifest(gds), indent=1) + "\n",
+            build / "xschem" / "symbols" / f"{self.name}.sym": symbol_text(self.name, self.port_names()),
         }
         written = []
         for path, text in outputs.items():

@@ -129,68 +129,59 @@ def _two_row_pitch(base, offsets):
         pitch += 10
 
 
-def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A",
-         cache="build/footprints"):
-    """Translinear loop quad M1 to M4, common-centroid in one or two rows.
-
-    `sizes` maps m1 .. m4 to (W um, L um, units).
-    """
+def _check_device(device):
     if device not in DEVICE_TAP:
         raise ValueError(f"unknown device type '{device}' (nfet or pfet)")
-    if rows not in (1, 2):
-        raise ValueError("a quad has one or two rows")
-    if sorted(sizes) != list(QUAD_DEVICES):
-        raise ValueError(f"a quad needs sizes for exactly {', '.join(QUAD_DEVICES)}")
-    prints = {key: footprint.get(device, w, l, "top", kit, cache) for key, (w, l, _) in sizes.items()}
-    counts = {key: sizes[key][2] for key in QUAD_DEVICES}
-    half = centroid_sequence(counts)
-    if rows == 1:
-        pattern = [half + half[::-1]]
-    else:
-        if len({sizes[key][1] for key in QUAD_DEVICES}) != 1:
-            raise ValueError("a two-row quad needs one L for all four devices")
-        pattern = [half, half[::-1]]
-    if dummies:
-        pattern = [["dummy"] + row + ["dummy"] for row in pattern]
 
-    cell = Cell(name, kit, generator="quad")
+
+def _diode_tie(cell, unit):
+    """Drain joined to the gate pad over the gate, clear of the source strip."""
+    pad, source, drain = unit.terminal("g"), unit.terminal("s"), unit.terminal("d")
+    left = max(pad.cx, source.x1 + 140)
+    if unit.flipped:
+        cell.paint("m1", Rect(left, pad.y0, drain.x1, drain.y0 + 10))
+    else:
+        cell.paint("m1", Rect(left, drain.y1 - 10, drain.x1, pad.y1))
+
+
+def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring):
+    """Rows of units with gate tracks outside and source and drain tracks in the channel.
+
+    One row has its gates on top. A second row is mirrored below the shared channel,
+    shifted so that no channel stub of one row meets one of the other.
+    """
+    rows = len(pattern)
     slot = max(fp.core.width for fp in prints.values())
     pitch, shift = slot + GAP, 0
     if rows == 2:
         pitch, shift = _two_row_pitch(slot + GAP, _strip_offsets(prints.values()))
 
-    # device rows; row 0 has its gates on top, row 1 is mirrored below the shared channel
     placed = []
     dummy_count = 0
-    unit_count = {key: 0 for key in QUAD_DEVICES}
+    unit_count = {key: 0 for key in prints}
     for row_index, row in enumerate(pattern):
         row_units = []
         for column, key in enumerate(row):
             # a dummy copies the unit beside it
             if key == "dummy":
                 fp = prints[row[1] if column == 0 else row[-2]]
-            else:
-                fp = prints[key]
-            if key == "dummy":
                 unit_name = f"dummy_{dummy_count}"
                 dummy_count += 1
-                nets = {"d": "bulk", "g": "bulk", "s": "bulk", "b": "bulk"}
+                unit_nets = {"d": "bulk", "g": "bulk", "s": "bulk", "b": "bulk"}
             else:
+                fp = prints[key]
                 unit_name = f"{key}_{unit_count[key]}"
                 unit_count[key] += 1
-                index = key[1]
-                nets = {"d": f"d{index}", "g": f"g{index}", "s": f"s{index}", "b": "bulk"}
+                unit_nets = dict(nets[key], b="bulk")
             core_x = column * pitch + row_index * shift + (slot - fp.core.width) // 2
             x = core_x - (fp.core.x0 - fp.bbox.x0)
-            row_units.append((key, fp, unit_name, nets, x))
+            row_units.append((key, fp, unit_name, unit_nets, x))
         placed.append(row_units)
 
-    sd_nets = [f"{kind}{index}" for index in "1234" for kind in "sd"]
-    gate_nets = [f"g{index}" for index in "1234"]
     top_units = []
-    for key, fp, unit_name, nets, x in placed[0]:
+    for key, fp, unit_name, unit_nets, x in placed[0]:
         y = fp.bbox.y0 - fp.diffusion.y0
-        top_units.append((key, cell.add_unit(Unit(unit_name, fp, (x, y), nets))))
+        top_units.append((key, cell.add_unit(Unit(unit_name, fp, (x, y), unit_nets))))
     channel_top = min(unit.core.y0 for _, unit in top_units) - CLEAR
     sd_tracks = {}
     for index, net in enumerate(sd_nets):
@@ -200,10 +191,10 @@ def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A
 
     bottom_units = []
     if rows == 2:
-        for key, fp, unit_name, nets, x in placed[1]:
+        for key, fp, unit_name, unit_nets, x in placed[1]:
             # the mirrored core's top sits CLEAR below the channel
             y = channel_bottom - CLEAR - (fp.bbox.y1 - fp.core.y0)
-            bottom_units.append((key, cell.add_unit(Unit(unit_name, fp, (x, y), nets, flipped=True))))
+            bottom_units.append((key, cell.add_unit(Unit(unit_name, fp, (x, y), unit_nets, flipped=True))))
 
     all_units = top_units + bottom_units
     content_top = max(unit.core.y1 for _, unit in top_units)
@@ -229,7 +220,13 @@ def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A
             _tie_dummy(cell, unit, ring_bottom - RING // 2 if unit.flipped else ring_top + RING // 2)
             continue
         for terminal in ("s", "d"):
-            _stub(cell, unit.terminal(terminal), sd_tracks[unit.nets[terminal]])
+            net = unit.nets[terminal]
+            if net in sd_tracks:
+                _stub(cell, unit.terminal(terminal), sd_tracks[net])
+            elif terminal == "d" and net == unit.nets["g"]:
+                _diode_tie(cell, unit)
+            else:
+                raise ValueError(f"{cell.name}: net {net} of {unit.name} has no track")
         gate_track = gate_tracks[unit.nets["g"]][1 if unit.flipped else 0]
         _stub(cell, pad, gate_track, _gate_width(pad))
 
@@ -263,8 +260,96 @@ def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A
         ring(cell, DEVICE_TAP[device], enclose)
     elif device == "pfet":
         cell.paint("nwell", enclose)
+    return cell
+
+
+def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A",
+         cache="build/footprints"):
+    """Translinear loop quad M1 to M4, common-centroid in one or two rows.
+
+    `sizes` maps m1 .. m4 to (W um, L um, units).
+    """
+    _check_device(device)
+    if rows not in (1, 2):
+        raise ValueError("a quad has one or two rows")
+    if sorted(sizes) != list(QUAD_DEVICES):
+        raise ValueError(f"a quad needs sizes for exactly {', '.join(QUAD_DEVICES)}")
+    prints = {key: footprint.get(device, w, l, "top", kit, cache) for key, (w, l, _) in sizes.items()}
+    counts = {key: sizes[key][2] for key in QUAD_DEVICES}
+    half = centroid_sequence(counts)
+    if rows == 1:
+        pattern = [half + half[::-1]]
+    else:
+        if len({sizes[key][1] for key in QUAD_DEVICES}) != 1:
+            raise ValueError("a two-row quad needs one L for all four devices")
+        pattern = [half, half[::-1]]
+    if dummies:
+        pattern = [["dummy"] + row + ["dummy"] for row in pattern]
+
+    cell = Cell(name, kit, generator="quad")
+    nets = {key: {"d": f"d{key[1]}", "g": f"g{key[1]}", "s": f"s{key[1]}"} for key in QUAD_DEVICES}
+    sd_nets = [f"{kind}{index}" for index in "1234" for kind in "sd"]
+    gate_nets = [f"g{index}" for index in "1234"]
+    _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring)
     cell.groups.append({"name": "loop", "devices": counts})
     cell.ports.sort(key=lambda port: _port_order(port.name))
+    return cell
+
+
+def mirror_sequence(counts):
+    """One common-centroid row, or None where more than one device has an odd unit count."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        return None
+    halves = {name: count // 2 for name, count in counts.items()}
+    half = []
+    while any(halves.values()):
+        for name in counts:
+            if halves[name]:
+                half.append(name)
+                halves[name] -= 1
+    middle = [odd[0]] if odd else []
+    return half + middle + half[::-1]
+
+
+def interleaved(counts):
+    left = dict(counts)
+    sequence = []
+    while any(left.values()):
+        for name in counts:
+            if left[name]:
+                sequence.append(name)
+                left[name] -= 1
+    return sequence
+
+
+def mirror(name, device, w, l, input_units, output_units, dummies=True, with_ring=True,
+           kit="sky130A", cache="build/footprints"):
+    """Current mirror of equal units: a diode-connected input and one or more outputs.
+
+    `output_units` lists the unit count of each output, so (2,) is a 2:1 copy.
+    """
+    _check_device(device)
+    if input_units < 1 or not output_units or min(output_units) < 1:
+        raise ValueError("a mirror needs at least one unit in its input and in every output")
+    unit_print = footprint.get(device, w, l, "top", kit, cache)
+    outputs = [f"out{index}" for index in range(len(output_units))]
+    counts = {"in": input_units, **dict(zip(outputs, output_units))}
+    row = mirror_sequence(counts)
+    centred = row is not None
+    if not centred:
+        row = interleaved(counts)
+    if dummies:
+        row = ["dummy"] + row + ["dummy"]
+
+    cell = Cell(name, kit, generator="mirror")
+    nets = {key: {"d": key, "g": "in", "s": "rail"} for key in counts}
+    prints = {key: unit_print for key in counts}
+    _array(cell, device, prints, [row], nets, ["in"], outputs + ["rail"], with_ring)
+    if centred:
+        cell.groups.append({"name": "mirror", "devices": counts})
+    order = ["in"] + outputs + ["rail", "bulk"]
+    cell.ports.sort(key=lambda port: order.index(port.name))
     return cell
 
 

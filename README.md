@@ -13,6 +13,8 @@ Two commands do all set-up on a fresh machine with the tools listed below.
 | `make` | builds every layout and netlist into `build/` and runs a whole `signoff run` on each configuration |
 | `make test` | runs pytest, `make check-layout` and `signoff run` on every configuration (failing on FAIL or ERROR), and prints `signoff/pending` |
 
+Two shorter loops serve design work. `make sim BENCH=mirror CORNER=ss_125` runs one bench at one corner with `signoff sim`, and `make layout-check` runs drc, lvs, pex and spec after a layout change.
+
 Each target creates `.venv` first and installs numpy, scipy, spicelib, gdstk, sympy and pytest into it. Every one of these packages was served by PyPI, so nothing stands in for a missing one.
 
 The machine must have Magic, Netgen and ngspice on the PATH, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs `signoff` as a tool and never wraps or edits it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -24,8 +26,19 @@ The machine must have Magic, Netgen and ngspice on the PATH, the sky130A PDK und
 | `quad_n_row` | `quad` | nfet_01v8 loop quad, M1 to M4 at W = 2 um, L = 1 um, two units each, common-centroid in one row with end dummies, in a p-tap ring |
 | `quad_n_two_rows` | `quad` | the same quad in two rows, with M3 and M4 at W = 4 um |
 | `quad_p_row` | `quad` | pfet_01v8 loop quad in one row, in an n-well with an n-tap ring |
+| `mirror_n_2to1` | `mirror` | nfet_01v8 2:1 mirror of W = 2 um, L = 1 um units, output, input, output in one row with end dummies, in a p-tap ring |
+| `mirror_p_2to1` | `mirror` | the pfet_01v8 2:1 mirror, in an n-well with an n-tap ring |
+| `mirror_n_two_outputs` | `mirror` | nfet_01v8 mirror with two 2:1 outputs |
 
-The instances are listed in `design/primitives.toml`. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
+The instances are listed in `design/primitives.toml`. A mirror's input units are diode-connected over the gate, and its units are placed common-centroid wherever at most one device has an odd unit count. For every cell the build also types out an xschem symbol into `build/xschem/symbols/`, which the testbenches under `xschem/` use. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
+
+## Benches
+
+| bench | configuration | figure | measured by |
+|---|---|---|---|
+| `mirror` | `signoff/primitives.toml` | `mirror.ratio_error_pct` of the nfet and the pfet 2:1 mirror, 10 uA into the input, both drains at the input's voltage | `xschem/tb_mirror.sch`, with `lazcell.measure mirror` as its post script |
+
+The primitives are extracted with wire resistance, so the drop along a mirror's source rail shows in its ratio.
 
 ## Layout checks
 
@@ -35,9 +48,10 @@ The instances are listed in `design/primitives.toml`. Each unit of a matched dev
 
 | path | contents |
 |---|---|
-| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks` |
+| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks`, `measure`, `symbol` |
 | `design/` | the primitive instances to build |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, and `pending` |
 | `tests/` | pytest tests, with `fixtures/` (files written by tools) and `faults/` (planted faults) |
+| `xschem/` | testbenches and the xschem start-up file that finds the generated symbols |
 | `doc/` | the design review table |
 | `build/` | everything built, never committed |
