@@ -3,7 +3,7 @@ LAZCELL := PYTHONPATH=src $(PYTHON) -m lazcell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all build gds test pytest check-layout signoff pending sim layout-check clean
+.PHONY: all build gds test pytest check-layout signoff pending sim layout-check analysis clean
 
 
 # which configuration holds each bench
@@ -33,6 +33,10 @@ build/gds/%.gds: build/magic/%.tcl
 	@mkdir -p build/gds
 	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
 	@test $@ -nt $< || { echo "magic left no new $@ (see build/magic/$*.log)"; exit 1; }
+
+# writes the committed sizing table and report; it exits non-zero while a ledger misses its target
+analysis: .venv/ready
+	PYTHONPATH=src $(PYTHON) -m lazcell.analysis
 
 check-layout: build
 	$(LAZCELL) check-layout signoff/primitives.toml

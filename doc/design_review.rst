@@ -16,7 +16,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - The faults loop_device_widened and inverter_mirror_one_to_one edit the sizing table, but ``make build`` reran the analysis and overwrote the table, and ``quad`` took one size for all four devices. The layout stayed nominal, LVS failed on W, and spec never saw the fault.
      - ``make build`` reads the committed sizing table and never writes a committed file. Only ``make analysis`` writes the table, and a test compares it with a fresh run. ``quad`` takes W, L and a unit count for each of M1 to M4. Each patch edits the table and the schematic together.
-     - Partly this landing. ``quad`` takes W, L and units for each device, and ``make build`` writes nothing outside ``build/``. The analysis comparison test comes with the hand analysis, and the two faults come with the multiplier faults (neither built yet).
+     - ``quad`` takes W, L and units for each device, ``make build`` writes nothing outside ``build/``, and a test runs the hand analysis afresh and compares it with the committed sizing table and report. The two faults come with the multiplier (not built yet).
    * - DR2
      - high
      - M1 and M2 are loop devices and also the fvf followers. A squarer made of one quad and two whole fvf cells holds eight nfets where the schematic has six, so LVS fails.
@@ -41,7 +41,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - A standing error of −0.1 uA in a squarer, whose output is a small difference of currents near IB, clips that output at zero for \|Iin\| < 2 uA. Iout(1, 1) then reads 0 and the nonlinearity reaches about 4 %. The offset row cannot see it, because both outputs clip at zero inputs.
      - The hand analysis states the sign and size of each squarer's standing error at every corner and at 3 sigma. Where it can go negative, both outputs get a standing current that cancels at ``out``. A stretch row holds the nonlinearity over 20 mismatch samples.
-     - The dead-zone ledger of the hand analysis and its test, the multiplier's nonlinearity row at every corner, and the stretch row nonlinearity_mismatch (none built yet).
+     - The dead-zone ledger of the hand analysis, met at every corner with a 1.5 uA standing current in each output. The nonlinearity rows come with the multiplier benches (not built yet).
    * - DR7
      - high
      - A configuration that names a layout or an OSDI file that is not built yet fails whole. A landing of the primitives then turns CI red, and a model that does not compile voids every row.
@@ -61,7 +61,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - Copies sized for 50 MHz at ss_125 that carry 10 uA on signal nodes have about 1.5 % error each. Two of them in a squarer, adding into M3 and M4 with one sign, give a 3 sigma offset of about 0.44 uA, which is over the offset row. Copies sized for offset instead put a pole near 5 MHz.
      - Currents of the order of IB that reach M3 and M4 with one sign, or reach ``out``, come from DC-only devices on one IB reference shared by both squarers. Fast copies carry currents of the order of IO. The hand analysis prints an offset ledger (sigma under 0.11 uA at ff_m40 and ss_m40) and a pole ledger (every pole at least 100 MHz at ss_125 and sf_125).
-     - The offset and pole ledgers of the hand analysis and their tests, and the multiplier's offset and bandwidth rows (not built yet).
+     - The offset and pole ledgers of the hand analysis, both missed with the present sizing (0.27 uA sigma at ff_m40, 11 MHz at the iy pin at ss_125). The offset and bandwidth rows come with the multiplier benches (not built yet).
    * - DR11
      - low
      - At 2 to 4 s for each ngspice run, CI was estimated at 70 minutes of one core.
@@ -71,7 +71,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - medium
      - A branch ledger at Ix = Iy = 5 uA came to about 170 uA, over the supply row.
      - The standing current of the ±Iin copies is the loops' own IB, and the DC-only sources replace branches rather than add them. The branch ledger must stay under 135 uA.
-     - The branch ledger of the hand analysis and its test, and the multiplier's supply row (not built yet).
+     - The branch ledger of the hand analysis, missed at 179.5 uA. The input stage alone draws 83 uA at Ix = 5 uA, Iy = -5 uA. The supply row comes with the dc bench (not built yet).
    * - DR13
      - medium
      - A ring around each of about 14 primitive instances, with separate n-wells, adds 400 to 700 um² and puts the block at 2200 to 2600 um², across the area limit.
@@ -86,7 +86,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - medium
      - A headroom check at IB misses the worst stack, at the edge of the grid, where M3 carries 22.5 uA and needs about 1.28 V of VGS at ss_m40.
      - The headroom ledger lists every stack at the edge of the grid with its saturation margins, at every corner.
-     - The headroom ledger of the hand analysis and its test, and every multiplier row at the cold corners (not built yet).
+     - The headroom ledger of the hand analysis at every corner, missed at sf_125 where the follower M2 is 0.23 V short of saturation at the edge of the grid.
    * - DR16
      - medium
      - A single nfet drawn with ``guard 0`` and no tap fails Magic's rule LU.2 (N-diff farther than 15 um from a P-tap). Unringed primitives then fail drc when signed off alone, and a block with one outer ring fails wherever it is wider than about 30 um.
@@ -101,7 +101,7 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - Mismatch that shifts a squarer's Iin barely shows in the offset row but breaks the nonlinearity. A 1 % error on a 10 uA copy shifts Iin1 by 0.1 uA. The output moves by only 0.00025 uA at zero inputs, but by (10.1² − 10²)/40 ≈ 0.05 uA at Ix = Iy = 5 uA, which is 2 % of full scale. The error is linear in Ix + Iy, so the gain fit cannot absorb it. The binding nonlinearity row runs without mismatch, and the mismatch row is a stretch row at tt_27 only.
      - The hand analysis gets an Iin-shift ledger that gives the sigma of the shift and the nonlinearity it causes at every corner, before sizing. The multiplier configuration gets a binding row of the project's own that holds the nonlinearity within 2 % over mismatch samples at every corner.
-     - The Iin-shift ledger of the hand analysis and the project's mismatch nonlinearity row (neither built yet, both listed in ``signoff/pending``).
+     - The Iin-shift ledger of the hand analysis, which predicts 8 % at 3 sigma at ff_m40 and so confirms the case. The project's mismatch nonlinearity row is not built yet and is listed in ``signoff/pending``.
    * - R2-2
      - high
      - The startup row can pass a bias cell that never starts. If the beta multiplier stays in its zero-current state, IB sits at a leakage level that is also its final value, so settle_us reads about 1 us and passes. An operating point may still land on the live state, and the reference row then reads 10 uA.

@@ -40,6 +40,12 @@ The instances are listed in `design/primitives.toml`. A mirror's input units are
 
 The primitives are extracted with wire resistance, so the drop along a mirror's source rail shows in its ratio.
 
+## Hand analysis
+
+`make analysis` runs `lazcell.analysis`, which derives the squarer law with sympy, extracts square-law device parameters of the kit at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run.
+
+The present sizing meets the inversion, body-effect and dead-zone ledgers and misses the headroom, offset, pole, branch-current, input-shift and gate-area ledgers. The report gives the numbers and the device or node that sets each.
+
 ## Layout checks
 
 `make check-layout` reads the manifest of every cell of `signoff/primitives.toml` and checks two things that sign-off does not. The area-weighted gate centroids of the devices of each matched group must agree within 10 nm in x and y, and the tap, li1 and metal1 of each ring must each close around the rectangle that the ring guards. It prints `centroid mismatch` or `ring open` on a failure and the numbers of groups and rings it checked.
@@ -48,10 +54,10 @@ The primitives are extracted with wire resistance, so the drop along a mirror's 
 
 | path | contents |
 |---|---|
-| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks`, `measure`, `symbol` |
-| `design/` | the primitive instances to build |
+| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks`, `measure`, `symbol`, `analysis` |
+| `design/` | the primitive instances to build, and the multiplier's sizing table |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, and `pending` |
 | `tests/` | pytest tests, with `fixtures/` (files written by tools) and `faults/` (planted faults) |
 | `xschem/` | testbenches and the xschem start-up file that finds the generated symbols |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the hand-analysis report |
 | `build/` | everything built, never committed |
