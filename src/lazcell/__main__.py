@@ -8,11 +8,53 @@ from . import primitives
 DESIGN = Path("design/primitives.toml")
 
 
-def catalogue(path=DESIGN, cache="build/footprints"):
+def _read(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"lazcell: cannot read {path}: {error}")
+
+
+def _sized(data, sizing):
+    """Entries that name devices of the sizing table get those devices' W, L and units."""
+    devices = sizing.get("device", {})
+
+    def size(name):
+        if name not in devices:
+            raise SystemExit(f"lazcell: the sizing table has no device {name}")
+        entry = devices[name]
+        return entry["w"], entry["l"], entry["units"], entry["kind"]
+
+    for entry in data.get("sized_quad", []):
+        sizes = [size(name) for name in entry["devices"]]
+        if len({kind for *_, kind in sizes}) != 1:
+            raise SystemExit(f"lazcell: {entry['name']} mixes device types")
+        yield "quad", dict(name=entry["name"], device=sizes[0][3], rows=entry.get("rows", 1),
+                           **{key: {"w": w, "l": l, "units": units}
+                              for key, (w, l, units, _) in zip(primitives.QUAD_DEVICES, sizes)})
+    for entry in data.get("sized_mirror", []):
+        diode = size(entry["input"])
+        outputs = [size(name) for name in entry["outputs"]]
+        for w, l, _, kind in outputs:
+            if (w, l, kind) != diode[:2] + (diode[3],):
+                raise SystemExit(f"lazcell: {entry['name']} copies between unequal units")
+        # a device of several units that feeds several nodes is split into one output a unit
+        counts = []
+        for name, (_, _, units, _) in zip(entry["outputs"], outputs):
+            counts += [1] * units if name in entry.get("split", []) else [units]
+        yield "mirror", dict(name=entry["name"], device=diode[3], w=diode[0], l=diode[1],
+                             input=diode[2], outputs=counts)
+    for entry in data.get("sized_fvf", []):
+        follower = size(entry["follower"])[:3] if "follower" in entry else None
+        yield "fvf", dict(name=entry["name"], feedback=size(entry["feedback"])[:3],
+                          bias=size(entry["bias"])[:3], follower=follower)
+
+
+def catalogue(path=DESIGN, cache="build/footprints"):
+    data = _read(path)
+    if "sizing" in data:
+        for kind, entry in _sized(data, _read(Path(path).parent / data["sizing"])):
+            data.setdefault(kind, []).append(entry)
     cells = []
     for entry in data.get("quad", []):
         sizes = {key: (entry[key]["w"], entry[key]["l"], entry[key]["units"])
@@ -23,6 +65,10 @@ def catalogue(path=DESIGN, cache="build/footprints"):
         cells.append(primitives.mirror(entry["name"], entry["device"], entry["w"], entry["l"],
                                        entry["input"], entry["outputs"],
                                        dummies=entry.get("dummies", True), cache=cache))
+    for entry in data.get("fvf", []):
+        follower = entry.get("follower")
+        cells.append(primitives.fvf(entry["name"], tuple(entry["feedback"]), tuple(entry["bias"]),
+                                    tuple(follower) if follower else None, cache=cache))
     return cells
 
 

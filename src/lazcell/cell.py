@@ -75,6 +75,23 @@ class Cell:
     def add_port(self, name, layer, rect):
         self.ports.append(Port(name, layer, rect))
 
+    def merge(self, other, dx, dy):
+        """Place another cell's contents flat into this one, renumbering its dummies."""
+        dummies = sum(1 for unit in self.units if unit.name.startswith("dummy_"))
+        for unit in other.units:
+            name = unit.name
+            if name.startswith("dummy_"):
+                name = f"dummy_{dummies}"
+                dummies += 1
+            x, y = unit.lower_left
+            self.add_unit(Unit(name, unit.footprint, (x + dx, y + dy), dict(unit.nets), unit.flipped))
+        self.shapes += [(layer, rect.moved(dx, dy)) for layer, rect in other.shapes]
+        self.ports += [Port(port.name, port.layer, port.rect.moved(dx, dy)) for port in other.ports]
+        self.groups += other.groups
+        for ring in other.rings:
+            x0, y0, x1, y1 = ring["enclose"]
+            self.rings.append(dict(ring, enclose=[x0 + um(dx), y0 + um(dy), x1 + um(dx), y1 + um(dy)]))
+
     def port_names(self):
         names = []
         for port in self.ports:

@@ -12,7 +12,7 @@ KITS = {
 
 # magic paint names
 LAYERS = {
-    "nwell", "psd", "nsd", "psc", "nsc", "li", "mcon", "m1", "via1", "m2",
+    "nwell", "psd", "nsd", "psc", "nsc", "li", "mcon", "m1", "via1", "m2", "via2", "m3",
 }
 
 

@@ -50,6 +50,60 @@ def mirror(args):
         print(f"ratio_error_pct = {error:.6g}")
 
 
+def loop_mismatch_mv(v1, v2, v3, v4):
+    """Offset of a translinear loop, V1 + V2 - V3 - V4, in millivolts."""
+    return 1000.0 * ((v1 + v2) - (v3 + v4))
+
+
+def quad(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    v1, v2, v3, v4 = read_wrdata(folder / args.data, 4)
+    print(f"loop_mismatch_mv = {loop_mismatch_mv(v1, v2, v3, v4):.6g}")
+
+
+def solve_pair(rows, results):
+    """(x, y) of the two equations a·x + b·y = c, given the rows (a, b) and the results c."""
+    (a1, b1), (a2, b2) = rows
+    c1, c2 = results
+    determinant = a1 * b2 - a2 * b1
+    if determinant == 0 or not math.isfinite(determinant):
+        raise MeasureError(f"the two ac runs do not separate the conductances: {rows}")
+    return (c1 * b2 - c2 * b1) / determinant, (a1 * c2 - a2 * c1) / determinant
+
+
+def follower_conductances(at_x1, at_d1):
+    """gm and gds of the follower M1 and the feedback M5, and gds of the bias pfet, in siemens.
+
+    Each run is v(x1), v(d1) and the ac current out of the fvf cell's drain port, first with
+    1 A into x1 and then with 1 A into d1. The drain port carries the bias pfet's current
+    alone, since M5's gate takes none. gm1 includes gmb1 because M1's source is x1.
+    """
+    follower, feedback, bias = [], [], []
+    for (x1, d1, port), (into_x1, into_d1) in ((at_x1, (1.0, 0.0)), (at_d1, (0.0, 1.0))):
+        follower_current = port + into_d1
+        follower.append(((d1 - x1, -x1), follower_current))
+        feedback.append(((d1, x1), follower_current + into_x1))
+        bias.append((d1, port))
+    gds1, gm1 = solve_pair(*zip(*follower))
+    gm5, gds5 = solve_pair(*zip(*feedback))
+    gds_bias = -sum(d1 * port for d1, port in bias) / sum(d1 * d1 for d1, _ in bias)
+    return {"gm5": gm5, "gds5": gds5, "gm1": gm1, "gds1": gds1, "gds_bias": gds_bias}
+
+
+def fvf(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    magnitude, *at_x1 = read_wrdata(folder / args.data, 4)
+    at_d1 = read_wrdata(folder / args.drain_data, 3)
+    if magnitude <= 0:
+        raise MeasureError(f"{folder / args.data}: no ac voltage at x1")
+    conductances = follower_conductances(at_x1, at_d1)
+
+    # the bench drives 1 A into x1, so |v(x1)| in volts is the resistance in ohms
+    print(f"resistance_ohm = {magnitude:.6g}")
+    print("small-signal conductances (uS): "
+          + ", ".join(f"{name} {1e6 * value:.4g}" for name, value in conductances.items()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lazcell.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,6 +112,13 @@ def main(argv=None):
     copies.add_argument("--ratio", type=float, action="append", required=True,
                         help="nominal ratio of each pair, in the file's order")
     copies.set_defaults(run=mirror)
+    loop = commands.add_parser("quad", help="loop offset from the four gate voltages of a quad")
+    loop.add_argument("--data", default="quad.dat")
+    loop.set_defaults(run=quad)
+    follower = commands.add_parser("fvf", help="resistance at x1 and the small-signal conductances")
+    follower.add_argument("--data", default="fvf.dat", help="run with 1 A ac into x1")
+    follower.add_argument("--drain-data", default="fvf_d1.dat", help="run with 1 A ac into d1")
+    follower.set_defaults(run=fvf)
     args = parser.parse_args(argv)
     try:
         args.run(args)

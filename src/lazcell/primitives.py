@@ -20,7 +20,7 @@ DEVICE_TAP = {"nfet": "ptap", "pfet": "ntap"}
 QUAD_DEVICES = ("m1", "m2", "m3", "m4")
 
 
-def ring(cell, tap, enclose, net="bulk", width=RING):
+def ring(cell, tap, enclose, net="bulk", width=RING, name="ring"):
     """Closed tap ring with li1 and metal1 on top, drawn just outside `enclose`."""
     if tap not in TAPS:
         raise ValueError(f"unknown tap type '{tap}' (ptap or ntap)")
@@ -50,7 +50,7 @@ def ring(cell, tap, enclose, net="bulk", width=RING):
     left = sides[0]
     label = Rect.around(left.cx, left.cy, 2 * strips["m1"], 2 * strips["m1"])
     cell.add_port(net, "m1", label)
-    cell.rings.append(ring_entry("ring", tap, enclose))
+    cell.rings.append(ring_entry(name, tap, enclose))
     return outer
 
 
@@ -144,7 +144,7 @@ def _diode_tie(cell, unit):
         cell.paint("m1", Rect(left, drain.y1 - 10, drain.x1, pad.y1))
 
 
-def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring):
+def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring, bulk="bulk", ring_name="ring"):
     """Rows of units with gate tracks outside and source and drain tracks in the channel.
 
     One row has its gates on top. A second row is mirrored below the shared channel,
@@ -167,12 +167,12 @@ def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring):
                 fp = prints[row[1] if column == 0 else row[-2]]
                 unit_name = f"dummy_{dummy_count}"
                 dummy_count += 1
-                unit_nets = {"d": "bulk", "g": "bulk", "s": "bulk", "b": "bulk"}
+                unit_nets = {"d": bulk, "g": bulk, "s": bulk, "b": bulk}
             else:
                 fp = prints[key]
                 unit_name = f"{key}_{unit_count[key]}"
                 unit_count[key] += 1
-                unit_nets = dict(nets[key], b="bulk")
+                unit_nets = dict(nets[key], b=bulk)
             core_x = column * pitch + row_index * shift + (slot - fp.core.width) // 2
             x = core_x - (fp.core.x0 - fp.bbox.x0)
             row_units.append((key, fp, unit_name, unit_nets, x))
@@ -248,6 +248,12 @@ def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring):
         return Rect(left, track.y0, right, track.y1)
 
     for net, track in sd_tracks.items():
+        if net == bulk and with_ring:
+            # a source track on the ring's own net is tied onto the ring's left side
+            tie = left - RING_CLEAR - RING // 2
+            cell.paint("m2", Rect(tie - TRACK // 2 - 85, track.y0, right, track.y1))
+            _via(cell, tie, track)
+            continue
         cell.paint("m2", span(track))
         cell.add_port(net, "m2", Rect(left, track.y0, left + TRACK, track.y1))
     for net, tracks in gate_tracks.items():
@@ -257,9 +263,12 @@ def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring):
 
     enclose = Rect(left - RING_CLEAR, ring_bottom, right + RING_CLEAR, ring_top)
     if with_ring:
-        ring(cell, DEVICE_TAP[device], enclose)
+        ring(cell, DEVICE_TAP[device], enclose, net=bulk, name=ring_name)
     elif device == "pfet":
         cell.paint("nwell", enclose)
+    cell.tracks = {net: [span(track)] for net, track in sd_tracks.items()}
+    for net, tracks in gate_tracks.items():
+        cell.tracks.setdefault(net, []).append(span(tracks[0]))
     return cell
 
 
@@ -357,3 +366,61 @@ def _port_order(net):
     if net == "bulk":
         return (9, 0)
     return (int(net[1]), "dgs".index(net[0]))
+
+
+SECTION_GAP = 1000    # between the p-tap ring and the n-well of a mixed cell
+VIA2 = 280
+
+
+def _jumper(cell, x, tracks):
+    """Metal3 joining metal2 tracks, crossing whatever lies between on metal1 and metal2."""
+    for track in tracks:
+        via = Rect.around(x, track.cy, VIA2, VIA2)
+        cell.paint("m2", Rect(track.x1, track.y0, via.x1 + 95, track.y1))
+        cell.paint("m2", via.grown(50, 30))
+        cell.paint("via2", via)
+    low = min(track.cy for track in tracks)
+    high = max(track.cy for track in tracks)
+    cell.paint("m3", Rect(x - 170, low - 170, x + 170, high + 170))
+
+
+def fvf(name, feedback, bias, follower=None, kit="sky130A", cache="build/footprints"):
+    """Flipped voltage follower: the nfet feedback device and the pfet bias of the follower's drain.
+
+    `feedback`, `bias` and `follower` are (W um, L um, units). Without a follower its gate and
+    drain are left to the block, and the cell's `drain` port is the follower's drain.
+    """
+    nfets = {"m5": feedback}
+    nets = {"m5": {"d": "source", "g": "drain", "s": "rail"}}
+    gate_nets, sd_nets = ["drain"], ["source", "rail"]
+    if follower is not None:
+        nfets["m1"] = follower
+        nets["m1"] = {"d": "drain", "g": "in", "s": "source"}
+        gate_nets, sd_nets = ["drain", "in"], ["source", "drain", "rail"]
+    prints = {key: footprint.get("nfet", w, l, "top", kit, cache) for key, (w, l, _) in nfets.items()}
+    row = interleaved({key: size[2] for key, size in nfets.items()})
+
+    lower = Cell(f"{name}_n", kit)
+    _array(lower, "nfet", prints, [["dummy"] + row + ["dummy"]], nets, gate_nets, sd_nets, True, ring_name="ptap")
+    upper = Cell(f"{name}_p", kit)
+    bias_print = {"p1": footprint.get("pfet", bias[0], bias[1], "top", kit, cache)}
+    _array(upper, "pfet", bias_print, [["dummy"] + ["p1"] * bias[2] + ["dummy"]],
+           {"p1": {"d": "drain", "g": "bias", "s": "supply"}}, ["bias"], ["drain", "supply"], True,
+           bulk="supply", ring_name="ntap")
+
+    # the n-well section sits above the p-tap ring
+    lower_top = max(rect.y1 for layer, rect in lower.shapes if layer in ("psd", "m1"))
+    upper_bottom = min(rect.y0 for layer, rect in upper.shapes if layer == "nwell")
+    dy = lower_top + SECTION_GAP - upper_bottom
+    drains = lower.tracks["drain"] + [track.moved(0, dy) for track in upper.tracks["drain"]]
+
+    cell = Cell(name, kit, generator="fvf")
+    cell.merge(lower, 0, 0)
+    cell.merge(upper, 0, dy)
+    cell.ports = [port for port in cell.ports if not (port.name == "drain" and port.rect.y0 > lower_top)]
+
+    # drain net: pfet drains to the feedback gates, over both rings on metal3
+    _jumper(cell, max(track.x1 for track in drains) + 600, drains)
+    order = ["in", "drain", "source", "bias", "rail", "supply", "bulk"]
+    cell.ports.sort(key=lambda port: order.index(port.name))
+    return cell
