@@ -21,6 +21,7 @@ build/xschem/tb_%.spice: xschem/tb_%.sch $(XSCHEMRC) $(XSCHEM_SYMBOLS)
 # cells placed by each testbench
 build/xschem/tb_mirror.spice: build/xschem/symbols/mirror_n_2to1.sym build/xschem/symbols/mirror_p_2to1.sym
 build/xschem/tb_quad.spice: build/xschem/symbols/quad_loop.sym
+build/xschem/tb_fvf.spice: build/xschem/symbols/quad_loop.sym build/xschem/symbols/fvf_x1.sym
 
 build/xschem/symbols/%.sym:
 	@echo "$@ is missing, and make build writes it"; exit 1

@@ -29,14 +29,22 @@ The machine must have Magic, Netgen and ngspice on the PATH, the sky130A PDK und
 | `mirror_n_2to1` | `mirror` | nfet_01v8 2:1 mirror of W = 2 um, L = 1 um units, output, input, output in one row with end dummies, in a p-tap ring |
 | `mirror_p_2to1` | `mirror` | the pfet_01v8 2:1 mirror, in an n-well with an n-tap ring |
 | `mirror_n_two_outputs` | `mirror` | nfet_01v8 mirror with two 2:1 outputs |
+| `quad_loop` | `quad` | the multiplier's loop quad (M1, M2a, M3a, M4a of the sizing table) |
+| `fvf_x1`, `fvf_x2` | `fvf` | the feedback nfet and the pfet drain bias of the followers M1 and M2, with the follower left to the block |
+| `fvf_x1_follower` | `fvf` | the same cell with the follower M1 drawn in, for use outside a squarer |
+| `mirror_output`, `mirror_inverter` | `mirror` | the squarer output copies and the output inverter |
+| `mirror_ix`, `mirror_ix_inversion`, `mirror_iy`, `mirror_iy_inversion` | `mirror` | the input stage's copies and inversions |
+| `mirror_reference` | `mirror` | the pfet reference and its DC copies |
 
-The instances are listed in `design/primitives.toml`. A mirror's input units are diode-connected over the gate, and its units are placed common-centroid wherever at most one device has an odd unit count. For every cell the build also types out an xschem symbol into `build/xschem/symbols/`, which the testbenches under `xschem/` use. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
+The instances are listed in `design/primitives.toml`. The cells from `quad_loop` on are drawn at exactly the sizes of the devices that they name in the multiplier's sizing table. An fvf cell holds its nfets in a p-tap ring and its pfets in an n-well with an n-tap ring, and joins the two on metal3. A mirror's input units are diode-connected over the gate, and its units are placed common-centroid wherever at most one device has an odd unit count. For every cell the build also types out an xschem symbol into `build/xschem/symbols/`, which the testbenches under `xschem/` use. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
 
 ## Benches
 
 | bench | configuration | figure | measured by |
 |---|---|---|---|
 | `mirror` | `signoff/primitives.toml` | `mirror.ratio_error_pct` of the nfet and the pfet 2:1 mirror, 10 uA into the input, both drains at the input's voltage | `xschem/tb_mirror.sch`, with `lazcell.measure mirror` as its post script |
+| `quad` | `signoff/primitives.toml` | `quad.loop_mismatch_mv` of `quad_loop`, VGS1 + VGS2 - VGS3 - VGS4 with each device diode-connected at 10 uA and its source grounded, over 40 mismatch samples | `xschem/tb_quad.sch`, with `lazcell.measure quad` |
+| `fvf` | `signoff/primitives.toml` | `fvf.resistance_ohm` at the source node x1 of the follower M1 of `quad_loop` over `fvf_x1`, joined as in the squarer, with M5 at 20 uA | `xschem/tb_fvf.sch`, with `lazcell.measure fvf`, which takes the small-signal conductances from two ac runs |
 
 The primitives are extracted with wire resistance, so the drop along a mirror's source rail shows in its ratio.
 
