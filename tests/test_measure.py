@@ -1,20 +1,14 @@
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from conftest import run_case
 from lazcell import measure
 from lazcell.measure import MeasureError, ratio_error_pct, read_wrdata
 
-CASES = Path(__file__).parent / "cases"
 
 
 def run_cccs(folder, vectors):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    deck = (CASES / "mirror_cccs.sp").read_text().replace("VECTORS", vectors)
-    (folder / "deck.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    run_case("mirror_cccs.sp", folder, vectors)
 
 
 def figures(capsys, folder, monkeypatch, *ratios):

@@ -1,21 +1,15 @@
 import argparse
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
+from conftest import run_case
 from lazcell import measure
 from lazcell.measure import MeasureError, loop_mismatch_mv
 
-CASES = Path(__file__).parent / "cases"
 
 
 def run_sources(folder, vectors):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    deck = (CASES / "quad_sources.sp").read_text().replace("VECTORS", vectors)
-    (folder / "deck.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
+    run_case("quad_sources.sp", folder, vectors)
 
 
 def figure(capsys, folder, monkeypatch):

@@ -54,20 +54,24 @@ def ring(cell, tap, enclose, net="bulk", width=RING, name="ring"):
     return outer
 
 
+def interleaved(counts):
+    """Units of every device taken in turn until each has all of its units."""
+    left = dict(counts)
+    sequence = []
+    while any(left.values()):
+        for name in counts:
+            if left[name]:
+                sequence.append(name)
+                left[name] -= 1
+    return sequence
+
+
 def centroid_sequence(counts):
     """Half of a common-centroid row: each device gets half its units, interleaved."""
-    half = {}
     for name, count in counts.items():
         if count < 2 or count % 2:
             raise ValueError(f"{name} has {count} units; a common-centroid pattern needs an even count")
-        half[name] = count // 2
-    sequence = []
-    while any(half.values()):
-        for name in counts:
-            if half[name]:
-                sequence.append(name)
-                half[name] -= 1
-    return sequence
+    return interleaved({name: count // 2 for name, count in counts.items()})
 
 
 def _via(cell, cx, track):
@@ -310,26 +314,8 @@ def mirror_sequence(counts):
     odd = [name for name, count in counts.items() if count % 2]
     if len(odd) > 1:
         return None
-    halves = {name: count // 2 for name, count in counts.items()}
-    half = []
-    while any(halves.values()):
-        for name in counts:
-            if halves[name]:
-                half.append(name)
-                halves[name] -= 1
-    middle = [odd[0]] if odd else []
-    return half + middle + half[::-1]
-
-
-def interleaved(counts):
-    left = dict(counts)
-    sequence = []
-    while any(left.values()):
-        for name in counts:
-            if left[name]:
-                sequence.append(name)
-                left[name] -= 1
-    return sequence
+    half = interleaved({name: count // 2 for name, count in counts.items()})
+    return half + odd + half[::-1]
 
 
 def mirror(name, device, w, l, input_units, output_units, dummies=True, with_ring=True,
