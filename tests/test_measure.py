@@ -1,10 +1,8 @@
-
 import pytest
 
 from conftest import run_case
 from lazcell import measure
 from lazcell.measure import MeasureError, ratio_error_pct, read_wrdata
-
 
 
 def run_cccs(folder, vectors):

@@ -7,7 +7,6 @@ from lazcell import measure
 from lazcell.measure import MeasureError, loop_mismatch_mv
 
 
-
 def run_sources(folder, vectors):
     run_case("quad_sources.sp", folder, vectors)
 
