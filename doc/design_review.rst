@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the design review of the plan (DR1 to DR17) and of a second review that read the plan and its specification (R2-1 and R2-2). The findings were written from reading the plan, and each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
+The table below holds the findings of the design review of the plan (DR1 to DR17) and of a second review that read the plan and its specification (R2-1 and R2-2), and the findings of the hand analysis. Rows HA-1 to HA-3 are findings of the hand analysis, which changed the architecture, and the others were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -107,3 +107,18 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - The startup row can pass a bias cell that never starts. If the beta multiplier stays in its zero-current state, IB sits at a leakage level that is also its final value, so settle_us reads about 1 us and passes. An operating point may still land on the live state, and the reference row then reads 10 uA.
      - The startup testbench starts from all nodes at 0 V and measures settling to within 5 % of the live operating-point IB at that corner. The run fails if IB never reaches that band.
      - The startup testbench of beta_bias (not built yet, listed in ``signoff/pending``).
+   * - HA-1
+     - high
+     - In an up-down loop one follower shares its source node with a signal device, so that node swings by about half the loop overdrive. The follower then needs a feedback-device threshold above its own overdrive plus that swing plus the feedback overdrive. At sf_125 the follower M2 falls 0.23 V short of saturation at the edge of the grid.
+     - None yet. The topology stays as the hand analysis states it, and the miss stays listed until the loop or its bias is changed.
+     - The headroom ledger of the hand analysis, and the fvf testbench, whose resistance rises to 216 ohm at sf_125 as the follower nears the edge of saturation.
+   * - HA-2
+     - high
+     - An input stage of simple mirrors needs a standing current in every copy, because Ix and Iy change sign. Eight copies and two inversions of 6 uA standing current draw 83 uA, so the block draws 179.5 uA at Ix = 5 uA, Iy = -5 uA, over the 150 uA row. The same copies shift Iin by 0.13 uA at one sigma.
+     - None yet. The input stage is the part to redesign before the multiplier schematic.
+     - The branch and input-shift ledgers of the hand analysis, both missed.
+   * - HA-3
+     - medium
+     - Equation (16) of the paper gives a constant mobility term that cancels between the squarers. The first-order term derived from its own loop depends on Iin, vanishes at zero input and does not cancel, so it leaves a gain error and a cubic term in Iout.
+     - The hand analysis keeps the derived term and states its size at the chosen sizing.
+     - The derivation tests, which compare the derived term with a numerical solution of the loop.
