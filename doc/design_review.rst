@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the design review of the plan (DR1 to DR17) and of a second review that read the plan and its specification (R2-1 and R2-2), and the findings of the hand analysis. Rows HA-1 to HA-3 are findings of the hand analysis, which changed the architecture, and the others were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
+The table below holds the findings of the design review of the plan (DR1 to DR17) and of a second review that read the plan and its specification (R2-1 and R2-2), and the findings of the hand analysis (HA-1 to HA-3), which changed the architecture. The first two sets were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
 
 .. list-table:: Findings
    :header-rows: 1
