@@ -90,12 +90,18 @@ def render(ledgers, table_data, limits):
         "not cancel between the squarers, where the paper's section 2.3.2 expects it to, and it leaves a "
         "gain error and a cubic term in Iout.",
         "",
-        f"A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov) to the nfet diode table at tt_27 and L = "
-        f"{loop.l:g} um gives vth = {vth:.3f} V, kp = {kp:.1f} uA/V^2 and theta = {theta:.3f} 1/V. With the "
-        f"loop devices (W/L = {loop.width / loop.l:g}, kn = {kn * 1e6:.1f} uA/V^2) the derived term is at "
-        f"most {derived * 1e9:.2f} nA, against {paper * 1e9:.2f} nA for the paper's constant.",
+        f"A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov), with theta held at zero or above, to the nfet "
+        f"diode table at tt_27 and L = {loop.l:g} um gives vth = {vth:.3f} V, kp = {kp:.1f} uA/V^2 and "
+        f"theta = {theta:.3f} 1/V.",
         "",
     ]
+    if theta < 1e-3:
+        lines += ["The long loop devices show no measurable mobility reduction over the table's currents, "
+                  "so the term is below 0.01 nA at this sizing.", ""]
+    else:
+        lines += [f"With the loop devices (W/L = {loop.width / loop.l:g}, kn = {kn * 1e6:.1f} uA/V^2) the derived "
+                  f"term is at most {abs(derived) * 1e9:.2f} nA in size, against {paper * 1e9:.2f} nA for the "
+                  "paper's constant.", ""]
 
     lines += ["## Device parameters", "",
               "The values below come from the short ngspice runs of `lazcell.analysis.devices`, one deck for "

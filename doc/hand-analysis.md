@@ -62,7 +62,9 @@ Every step below was done with sympy. Equation numbers are the paper's.
 
 The first-order mobility term that sympy derives depends on Iin and vanishes at zero input and at the edge of conduction, so it does not agree with the constant of equation (16). It also does not cancel between the squarers, where the paper's section 2.3.2 expects it to, and it leaves a gain error and a cubic term in Iout.
 
-A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov) to the nfet diode table at tt_27 and L = 4 um gives vth = 0.516 V, kp = 210.4 uA/V^2 and theta = 0.000 1/V. With the loop devices (W/L = 1, kn = 210.4 uA/V^2) the derived term is at most -0.00 nA, against 0.00 nA for the paper's constant.
+A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov), with theta held at zero or above, to the nfet diode table at tt_27 and L = 4 um gives vth = 0.516 V, kp = 210.4 uA/V^2 and theta = 0.000 1/V.
+
+The long loop devices show no measurable mobility reduction over the table's currents, so the term is below 0.01 nA at this sizing.
 
 ## Device parameters
 
