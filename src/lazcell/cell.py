@@ -59,6 +59,7 @@ class Cell:
     ports: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
 
     def __post_init__(self):
         kit_info(self.kit)

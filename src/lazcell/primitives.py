@@ -270,7 +270,8 @@ def _array(cell, device, prints, pattern, nets, gate_nets, sd_nets, with_ring, b
         ring(cell, DEVICE_TAP[device], enclose, net=bulk, name=ring_name)
     elif device == "pfet":
         cell.paint("nwell", enclose)
-    cell.tracks = {net: [span(track)] for net, track in sd_tracks.items()}
+    for net, track in sd_tracks.items():
+        cell.tracks.setdefault(net, []).append(span(track))
     for net, tracks in gate_tracks.items():
         cell.tracks.setdefault(net, []).append(span(tracks[0]))
     return cell

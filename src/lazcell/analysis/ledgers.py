@@ -144,10 +144,6 @@ def nodes(corner, iin):
             "m1": m1, "m2": m2, "m3": m3, "m4": m4}
 
 
-def _pfet_overdrive(corner, part, current):
-    return corner.overdrive(part, current)
-
-
 def headroom(corner):
     """Saturation margin of every stack at the two edges of the grid and at zero input."""
     rows = []
@@ -163,10 +159,10 @@ def headroom(corner):
             "m3 (down device)": (d3 - x2) - (g - x2 - corner.vth(m3, max(x2, 0))),
             "m5 (feedback)": x1 - (d1 - corner.vth(device("m5"))),
             "m6 (feedback)": x2 - (d2 - corner.vth(device("m6a"))),
-            "p1, p2 (drain feeds)": corner.vdd - max(d1, d2) - _pfet_overdrive(corner, pfet, IB),
-            "feed and copy into h": corner.vdd - h - max(_pfet_overdrive(corner, pfet, IB),
-                                                         _pfet_overdrive(corner, device("mca"), loop["md"])),
-            "feed into d3": corner.vdd - d3 - _pfet_overdrive(corner, pfet, IB),
+            "p1, p2 (drain feeds)": corner.vdd - max(d1, d2) - corner.overdrive(pfet, IB),
+            "feed and copy into h": corner.vdd - h - max(corner.overdrive(pfet, IB),
+                                                         corner.overdrive(device("mca"), loop["md"])),
+            "feed into d3": corner.vdd - d3 - corner.overdrive(pfet, IB),
             "ib pin (replica)": corner.vdd - g - 0.3,
         }
         for stack, margin in margins.items():

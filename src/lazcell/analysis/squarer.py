@@ -33,7 +33,6 @@ def core_deck(iin_ua, ib_ua, process, temp, d3, vdd=1.8, branch_sign=1):
         f'.lib "{pdk}/{MODEL_LIBRARY}" {process}',
         f".temp {temp:g}",
         f".param ib={ib_ua:g}u iin={iin_ua:g}u",
-        "option num_threads=1".replace("option", ".option"),
         f"Vdd vdd 0 {vdd:g}",
         "Iref vdd g {ib}",
         _instance("mg", "g", "g", "r", part("mg")),
@@ -53,8 +52,9 @@ def core_deck(iin_ua, ib_ua, process, temp, d3, vdd=1.8, branch_sign=1):
         # the ideal copy also admits a state with m3 off, so the solver starts near the live one
         ".nodeset v(h)=1.1 v(x1)=0.2 v(x2)=0.2 v(d1)=0.7 v(d2)=0.7 v(g)=1.0 v(r)=0.2",
         ".control",
+        "set num_threads=1",
         "op",
-        "let io = i(vd3) - ({ib} - {iin})".replace("{ib}", f"{ib_ua:g}e-6").replace("{iin}", f"{iin_ua:g}e-6"),
+        f"let io = i(vd3) - ({ib_ua:g}e-6 - {iin_ua:g}e-6)",
         "print io",
         ".endc",
         ".end",
