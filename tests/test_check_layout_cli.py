@@ -73,6 +73,19 @@ def test_absent_group_device_fails(library, tmp_path, capsys):
     assert "unit mismatch: cell quad_n_row group loop: m5 has no units" in output
 
 
+def test_built_cell_without_its_group_fails(library, tmp_path, capsys):
+    manifest = json.loads((library / "build" / "manifests" / "quad_n_row.json").read_text())
+    manifest["gds"] = str(library / manifest["gds"])
+    manifest["groups"] = []
+    (tmp_path / "manifests").mkdir()
+    (tmp_path / "manifests" / "quad_n_row.json").write_text(json.dumps(manifest))
+
+    assert main(["--out", str(tmp_path), "check-layout", str(library / "signoff.toml")]) == 1
+    output = capsys.readouterr().out
+    assert output.startswith("check-layout: 1 cells, 0 groups, 1 rings checked\n")
+    assert "unit mismatch: cell quad_n_row: m1, m2, m3, m4 share the centroid" in output
+
+
 def test_config_without_layouts_fails(tmp_path, capsys):
     config = tmp_path / "empty.toml"
     config.write_text('[[cell]]\nname = "multiplier"\nlayout = ""\n')

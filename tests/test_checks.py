@@ -4,7 +4,7 @@ import math
 import gdstk
 import pytest
 
-from lazcell.checks import LayoutCheckError, check_cells, check_manifest, main
+from lazcell.checks import LayoutCheckError, check_cells, check_manifest, main, run_manifest
 
 PITCH = 1.5
 ROW = ("m1", "m2", "m3", "m4", "m4", "m3", "m2", "m1")
@@ -38,13 +38,13 @@ def place(top, cell, name, origin, magic=False, **transform):
     top.add(reference)
 
 
-def row(shifts=None, named=True, magic=False, odd_unit=None):
-    """The quad row with dummies at both ends, units moved by shifts (um)."""
+def row(shifts=None, named=True, magic=False, odd_unit=None, odd_width=0.25):
+    """The quad row with dummies at both ends, units moved by shifts (dx, dy in um)."""
     shifts = shifts or {}
     library = gdstk.Library()
     top = library.new_cell("quad_n_row")
     unit = nfet(library)
-    wide = nfet(library, "nfet_wide", poly_width=0.25)
+    wide = nfet(library, "nfet_wide", poly_width=odd_width)
 
     place(top, unit, "dummy_0", (-PITCH, 0.0))
     place(top, unit, "dummy_1", (len(ROW) * PITCH, 0.0))
@@ -52,15 +52,17 @@ def row(shifts=None, named=True, magic=False, odd_unit=None):
     for position, device in enumerate(ROW):
         name = f"{device}_{seen.get(device, 0)}"
         seen[device] = seen.get(device, 0) + 1
+        dx, dy = shifts.get(name, (0.0, 0.0))
         place(top, wide if name == odd_unit else unit, name if named else None,
-              (position * PITCH + shifts.get(name, 0.0), 0.0), magic=magic)
+              (position * PITCH + dx, dy), magic=magic)
     return library, top
 
 
-def add_ring(library, top, layers=RING_LAYERS, gap=None, abutting=False):
+def add_ring(library, top, layers=RING_LAYERS, gap=None, abutting=False, plate=None,
+             enclose=ENCLOSE, name="guard"):
     """Guard ring in its own subcell, as magic places it."""
-    ring = library.new_cell("guard")
-    x0, y0, x1, y1 = ENCLOSE
+    ring = library.new_cell(name)
+    x0, y0, x1, y1 = enclose
     # abutting sides meet edge to edge, as magic writes a ring painted in one cell
     inset = 0.5 if abutting else 1.0
     segments = {
@@ -69,9 +71,12 @@ def add_ring(library, top, layers=RING_LAYERS, gap=None, abutting=False):
         "left": ((x0 - 1.0, y0 - inset), (x0 - 0.5, y1 + inset)),
         "right": ((x1 + 0.5, y0 - inset), (x1 + 1.0, y1 + inset)),
     }
-    for name, (layer, datatype) in layers.items():
+    for layer_name, (layer, datatype) in layers.items():
+        if layer_name == plate:
+            ring.add(gdstk.rectangle((x0 - 1.0, y0 - 1.0), (x1 + 1.0, y1 + 1.0), layer=layer, datatype=datatype))
+            continue
         for side, corners in segments.items():
-            if (name, side) != gap:
+            if (layer_name, side) != gap:
                 ring.add(gdstk.rectangle(*corners, layer=layer, datatype=datatype))
 
     # a strap across the centre must not upset the check
@@ -101,10 +106,12 @@ def test_common_centroid_passes(magic):
     assert check_manifest(write(library)) == (1, 0)
 
 
+@pytest.mark.parametrize("axis", ["x", "y"])
 @pytest.mark.parametrize("reverse", [False, True])
 @pytest.mark.parametrize("offset_nm, passes", [(9, True), (10, True), (11, False)])
-def test_centroid_limit(offset_nm, passes, reverse):
-    library, _ = row(shifts={"m1_1": 2 * offset_nm / 1000})
+def test_centroid_limit(offset_nm, passes, reverse, axis):
+    shift = 2 * offset_nm / 1000
+    library, _ = row(shifts={"m1_1": (shift, 0.0) if axis == "x" else (0.0, shift)})
     devices = dict(reversed(LOOP["devices"].items())) if reverse else LOOP["devices"]
     manifest = write(library, groups=[{"name": "loop", "devices": devices}])
 
@@ -113,7 +120,7 @@ def test_centroid_limit(offset_nm, passes, reverse):
     else:
         message = problems_of(manifest)
         assert "centroid mismatch" in message
-        assert f"{offset_nm}.0 nm in x" in message
+        assert f"{offset_nm}.0 nm in {axis}" in message
 
 
 def test_missing_instance_names_fail():
@@ -126,6 +133,15 @@ def test_missing_instance_names_fail():
 def test_unequal_gate_area_fails():
     library, _ = row(odd_unit="m3_1")
     assert "m3 gate areas differ" in problems_of(write(library))
+
+
+def test_one_percent_larger_gate_fails():
+    library, _ = row(odd_unit="m3_1", odd_width=0.202)
+    assert "m3 gate areas differ" in problems_of(write(library))
+
+    # the same area drawn in a cell of its own
+    library, _ = row(odd_unit="m3_1", odd_width=0.2)
+    assert check_manifest(write(library)) == (1, 0)
 
 
 def test_unit_count_differs():
@@ -149,6 +165,22 @@ def test_transformed_reference(transform, origin):
     place(top, unit, "m2_0", origin, **transform)
     group = {"name": "pair", "devices": {"m1": 2, "m2": 1}}
     assert check_manifest(write(library, groups=[group])) == (1, 0)
+
+
+def test_common_centroid_without_a_group_fails():
+    library, _ = row()
+    message = problems_of(write(library, groups=[]))
+    assert "cell quad_n_row: m1, m2, m3, m4 share the centroid" in message
+    assert "the manifest lists no group" in message
+
+
+def test_units_apart_need_no_group():
+    library = gdstk.Library()
+    top = library.new_cell("quad_n_row")
+    unit = nfet(library)
+    for position, name in enumerate(["dummy_0", "in_0", "out0_0", "out1_0", "dummy_1"]):
+        place(top, unit, name, (position * PITCH, 0.0))
+    assert check_manifest(write(library, groups=[])) == (0, 0)
 
 
 # bad inputs
@@ -209,6 +241,33 @@ def test_open_ring_fails(layer, abutting):
     add_ring(library, top, gap=(layer, "right"), abutting=abutting)
     message = problems_of(write(library, rings=[RING]))
     assert f"ring open: cell quad_n_row ring ring: {layer} " in message
+    assert message.count("ring open") == 1
+
+
+# the second ring sits above the first, clear of it
+UPPER = [-2.0, 5.0, 13.5, 7.5]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_every_ring_is_checked(reverse):
+    library, top = row()
+    add_ring(library, top)
+    add_ring(library, top, gap=("metal1", "right"), enclose=UPPER, name="upper_guard")
+    rings = [RING, {"name": "upper", "tap": "ptap", "enclose": UPPER}]
+    groups, checked, problems = run_manifest(write(library, rings=rings[::-1] if reverse else rings))
+
+    assert (groups, checked) == (1, 2)
+    assert len(problems) == 1
+    assert problems[0].startswith("ring open: cell quad_n_row ring upper: metal1 ")
+
+
+@pytest.mark.parametrize("layer", RING_LAYERS)
+def test_solid_plate_fails(layer):
+    library, top = row()
+    add_ring(library, top, plate=layer)
+    message = problems_of(write(library, rings=[RING]))
+    assert f"ring open: cell quad_n_row ring ring: {layer} " in message
+    assert "covers the whole of" in message
     assert message.count("ring open") == 1
 
 

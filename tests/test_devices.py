@@ -26,28 +26,32 @@ def table(build):
     return load(build / "analysis" / "devices.json")
 
 
-def direct_diode_vgs(folder, current_ua, w, l):
+def direct_run(folder, title, netlist, control, names):
+    """One device at tt_27 in its own deck, with the control lines printing `names` to direct.txt."""
     corner = next(corner for corner in devices.read_corners(CORNERS) if corner["name"] == "tt_27")
     deck = "\n".join([
-        "* nfet diode",
+        title,
         f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {corner["process"]}',
         f".temp {corner['temp']}",
-        f"i1 0 d {current_ua}u",
-        f"x1 d d 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l}",
+        *netlist,
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        "op",
-        "let vgs = v(d)",
-        "print vgs > diode.txt",
+        *control,
         ".endc",
         ".end",
         "",
     ])
-    (folder / "diode.spice").write_text(deck)
-    subprocess.run(["ngspice", "-b", "diode.spice"], cwd=folder, check=True, capture_output=True,
+    (folder / "direct.spice").write_text(deck)
+    subprocess.run(["ngspice", "-b", "direct.spice"], cwd=folder, check=True, capture_output=True,
                    env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
-    return devices.read_results(folder / "diode.txt", ("vgs",))["vgs"]
+    return devices.read_results(folder / "direct.txt", names)
+
+
+def direct_diode_vgs(folder, current_ua, w, l):
+    netlist = [f"i1 0 d {current_ua}u", f"x1 d d 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l}"]
+    control = ["op", "let vgs = v(d)", "print vgs > direct.txt"]
+    return direct_run(folder, "* nfet diode", netlist, control, ("vgs",))["vgs"]
 
 
 def garble(table_path, folder, change):
@@ -81,6 +85,22 @@ def test_interpolated_vgs_matches_direct_run(table, tmp_path):
     # twice the current, or half the width, must show
     assert abs(nfet.vgs(20, 2, 1) - direct) > 0.020
     assert abs(nfet.vgs(10, 1, 1) - direct) > 0.020
+
+
+def test_lambda_and_cgg_match_direct_run(table, tmp_path):
+    # The table takes lambda from two drain voltages and cgg from the model's own figure. Here the
+    # same W/L = 4 nfet at the table's 10 uA per square gate voltage gives gds/id at the middle
+    # drain voltage, and the gate's ac current at 1 MHz, which also holds the overlap capacitance.
+    nfet = at(table, "tt_27", "nfet", 1)
+    netlist = [f"vg g 0 dc {nfet.vgs_per_square[10.0]:.6f} ac 1", "vd d 0 0.75",
+               "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1"]
+    device = "@m.x1.msky130_fd_pr__nfet_01v8"
+    control = ["op", f"let lambda = {device}[gds] / {device}[id]", "print lambda > direct.txt",
+               "ac lin 1 1meg 1meg", "let cgg = -imag(i(vg)) / (2 * pi * 1e6)", "print cgg >> direct.txt"]
+    direct = direct_run(tmp_path, "* nfet at a fixed bias", netlist, control, ("lambda", "cgg"))
+
+    assert nfet.lambda_ == pytest.approx(direct["lambda"], rel=0.1)
+    assert nfet.cgg_per_um2 * 4 == pytest.approx(direct["cgg"] * 1e15, rel=0.1)
 
 
 def test_vgs_is_continuous_at_table_ends(table):

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import run_case
+from conftest import bench_post, bench_vectors, run_case
 from lazcell import measure
 from lazcell.measure import MeasureError, ratio_error_pct, read_wrdata
 
@@ -23,6 +23,16 @@ def test_cccs_gain(tmp_path, capsys, monkeypatch):
     run_cccs(tmp_path, "i(vin_n) i(vout_n)")
     [error] = figures(capsys, tmp_path, monkeypatch, 2)
     assert error == pytest.approx(2.0, abs=0.01)
+
+
+# the bench's pairs in the order of the post's ratios: the nfet copy 2 % off, the pfet copy 5 %
+
+def test_bench_writes_the_pairs_in_order(tmp_path, capsys, monkeypatch):
+    run_cccs(tmp_path, bench_vectors("tb_mirror.sch", "mirror.dat"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(bench_post("mirror")) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [float(line.split("=")[1]) for line in lines] == pytest.approx([2.0, 5.0], abs=0.01)
 
 
 def test_cccs_swapped(tmp_path, capsys, monkeypatch):
@@ -50,6 +60,7 @@ def test_just_past_one_percent():
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read"),
     ("", "one operating-point row"),
+    ("0 1e-05 0 2e-05\n0 1e-05 0 2e-05\n", "found 2"),
     ("0 1e-05 0 2e-0x\n", "unparsed"),
     ("0 1e-05\n", "expected 2 vectors"),
     ("0 1e-05 0 nan\n", "not finite"),

@@ -93,6 +93,18 @@ def test_conductances_from_the_two_runs(kit):
     assert solved == pytest.approx(expected, rel=0.02)
 
 
+def test_printed_conductances_match_the_kit(kit, monkeypatch, capsys):
+    folder, device = kit
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["fvf"]) == 0
+    [line] = [line for line in capsys.readouterr().out.splitlines() if line.startswith("small-signal")]
+    printed = {name: 1e-6 * float(value) for name, value in
+               (entry.split() for entry in line.split(": ", 1)[1].split(", "))}
+    expected = {"gm5": device["gm5"], "gds5": device["gds5"], "gm1": device["gm1"] + device["gmb1"],
+                "gds1": device["gds1"], "gds_bias": device["gds_bias"]}
+    assert printed == pytest.approx(expected, rel=0.02)
+
+
 def test_case_runs_the_bench_commands():
     def commands(lines):
         return [line for line in lines if line.startswith(("ac ", "alter ", "wrdata fvf.", "wrdata fvf_d1."))]

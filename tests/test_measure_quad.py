@@ -2,7 +2,7 @@ import argparse
 
 import pytest
 
-from conftest import run_case
+from conftest import bench_post, bench_vectors, run_case
 from lazcell import measure
 from lazcell.measure import MeasureError, loop_mismatch_mv
 
@@ -24,6 +24,12 @@ def figure(capsys, folder, monkeypatch):
 
 def test_sources_sum(tmp_path, capsys, monkeypatch):
     run_sources(tmp_path, "v(g1) v(g2) v(g3) v(g4)")
+    assert figure(capsys, tmp_path, monkeypatch) == pytest.approx(3.4, abs=1e-6)
+
+
+def test_bench_writes_the_gates_in_order(tmp_path, capsys, monkeypatch):
+    assert bench_post("quad") == ["quad"]
+    run_sources(tmp_path, bench_vectors("tb_quad.sch", "quad.dat"))
     assert figure(capsys, tmp_path, monkeypatch) == pytest.approx(3.4, abs=1e-6)
 
 

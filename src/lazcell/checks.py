@@ -193,9 +193,36 @@ def gate(reference):
     return area, moment_x / area, moment_y / area
 
 
+def unlisted_group_problems(cell, units):
+    """Devices placed around one centroid in a cell whose manifest lists no group."""
+    clusters = []
+    for device, found in sorted(units.items()):
+        if device == "dummy":
+            continue
+        gates = [gate(reference) for reference in found.values()]
+        if not all(area > 0.0 for area, _, _ in gates):
+            continue
+        total = sum(area for area, _, _ in gates)
+        x = sum(area * gate_x for area, gate_x, _ in gates) / total
+        y = sum(area * gate_y for area, _, gate_y in gates) / total
+        for cluster in clusters:
+            if abs(cluster["x"] - x) <= CENTROID_LIMIT and abs(cluster["y"] - y) <= CENTROID_LIMIT:
+                cluster["devices"].append(device)
+                break
+        else:
+            clusters.append({"x": x, "y": y, "devices": [device]})
+    return [f"unit mismatch: cell {cell}: {', '.join(cluster['devices'])} share the centroid "
+            f"({cluster['x']:.4f}, {cluster['y']:.4f}), but the manifest lists no group"
+            for cluster in clusters if len(cluster["devices"]) > 1]
+
+
 def centroid_problems(manifest, top):
     cell = manifest["cell"]
     units, problems = find_units(top)
+
+    # an empty list is only sound where no two devices were placed as a common-centroid group
+    if not manifest["groups"]:
+        problems += unlisted_group_problems(cell, units)
 
     for group in manifest["groups"]:
         where = f"cell {cell} group {group['name']}"

@@ -174,12 +174,13 @@ def pick_worst(rows, column, largest=False):
     """Row holding the least (or greatest) value of a column; ties keep the first row."""
     if not rows:
         raise LedgerError("no rows to judge")
-    best = rows[0]
-    for row in rows[1:]:
+    for row in rows:
         value = row[column]
         if not isinstance(value, (int, float)) or math.isnan(value):
             raise LedgerError(f"unjudgeable value {value!r} in row {row}")
-        if (value > best[column]) if largest else (value < best[column]):
+    best = rows[0]
+    for row in rows[1:]:
+        if (row[column] > best[column]) if largest else (row[column] < best[column]):
             best = row
     return best
 
@@ -273,7 +274,7 @@ def offset_ledger(all_corners):
         copies = output_copy_sigma(corner)
         total = math.sqrt(2 * common ** 2 + copies ** 2)
         ledger.rows.append([corner.name, common, copies, total])
-    if len(ledger.rows) != len(OFFSET_CORNERS):
+    if sorted(row[0] for row in ledger.rows) != sorted(OFFSET_CORNERS):
         raise LedgerError("offset ledger: a corner of the ledger is missing from the limits")
     return judge(ledger, 3, OFFSET_SIGMA_MAX_UA, largest=True, inclusive=False)
 
@@ -332,6 +333,8 @@ def pole_ledger(all_corners):
         if corner.name in POLE_CORNERS:
             for node, value in poles(corner).items():
                 ledger.rows.append([corner.name, node, value])
+    if sorted(corner.name for corner in all_corners if corner.name in POLE_CORNERS) != sorted(POLE_CORNERS):
+        raise LedgerError("poles ledger: a corner of the ledger is missing from the limits")
     ledger.notes.append("the follower loops are given as their feedback device's gm over the gate and drain "
                         "capacitance at the follower's drain, which is the loop's unity-gain frequency")
     return judge(ledger, 2, POLE_MIN_MHZ, where=(0, 1))
