@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the design review of the plan (DR1 to DR17) and of a second review that read the plan and its specification (R2-1 and R2-2), and the findings of the hand analysis (HA-1 to HA-3), which changed the architecture. The first two sets were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
+The table below holds the findings of the design review of the plan (DR1 to DR17), of a second review that read the plan and its specification (R2-1 and R2-2) and of the later review rounds of the revised plan (DR18 to DR27), and the findings of the hand analysis (HA-1 to HA-4), which changed the architecture. The review findings were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -97,6 +97,56 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - A cell that holds only a tap ring fails the LVS of signoff with "the schematic holds no device", so a bare ring cell can never pass.
      - Rings are signed off inside the cells they guard. ``quad`` takes a device type, so a ringed pfet quad carries the n-tap ring from the first landing. The ring check covers closure of each ring.
      - This landing. LVS of the ringed nfet and pfet quads, and the ring check in ``make check-layout``.
+   * - DR18
+     - high
+     - The error of a copy is gm·ΔVT, and gm goes with the square root of the mobility. An Iin error nulled at 27 °C therefore returns about 21 % larger at −40 °C and 19 % smaller at 125 °C. With an untrimmed sigma of 0.28 to 0.52 uA, the worst of 20 samples at ss_125 or ff_m40 still holds 2 to 4 % of nonlinearity after the trim, and a row run only at tt_27 cannot see it.
+     - The mismatch ledger gives the residual of a trim made at 27 °C at −40 and 125 °C for every process, and the input path is sized so that the residual of the worst sample stays within 20 % of the row. The row for nonlinearity over mismatch names all eleven corners. Every bench prints the temperature at which it searched and the one at which it measured.
+     - The mismatch ledger, checked against trimmed samples at ss_125, and the row nonlinearity_mismatch_all (neither built yet).
+   * - DR19
+     - high
+     - The error of a copy grows with its current, and a trim nulls only the constant part. In a class-AB stage with 1.7 uA quiescent, Ix = −5 uA drives one half of a pair to 0.5 uA and the other to 5.5 uA. The mean of the two currents injected into a squarer reaches ``out`` at full weight and leaves a term even in Ix of about 0.5 % of full scale for each sigma.
+     - The mismatch ledger carries the error of each copy at zero input and at the edges of the grid, removes the part that a constant can null, and budgets what is left.
+     - The mismatch ledger, and the row nonlinearity_mismatch_all over the whole grid (neither built yet).
+   * - DR20
+     - high
+     - A DAC that injects 2e into one input node moves Iin by e and the output of the squarer by e as well. The trims then add 0.4 to 0.7 uA of sigma at ``out``, the output trim runs out of range, and a DAC that sources current can push the output into the dead zone.
+     - Every bit of an input DAC steers its current between the two input nodes of the squarer, so the current into the squarer is the same at every code. A DC-only sink from the shared reference removes the fixed half. Ranges are given as shifts of Iin, the error of each DAC at its extreme codes enters the offset and dead-zone ledgers, and ``trim_out`` is searched last.
+     - The dead-zone ledger of the hand analysis. The DACs' error at their extreme codes is added to it and to the offset ledger once the trims are sized, and the offset row with the trims in place comes with the offset bench (neither built yet).
+   * - DR21
+     - high
+     - With a range of ±1.6 uA and a step of 0.01 uA, the top bit of a DAC at L = 1 um has a sigma of about ten steps. A code computed from a few dc points with the nominal step then lands about 0.1 uA off, which is 2 % of full scale. A search with ``alterparam`` needs a ``reset`` for every code and can break the CI budget.
+     - The DAC is sized for its integral error, either with the top bits matched to the rest within one step at 3 sigma or with unary upper segments. The search measures after each code and keeps the best, and it sets codes with ``alter`` on the trim sources. The box is estimated in the area ledger from the footprints, rings and tap strips.
+     - The tests of the trim search on a synthetic block and the trims' sizing (neither built yet), and the run time of each configuration, which ``.ci/run`` prints. The box estimate is part of the gate-area ledger of the hand analysis.
+   * - DR22
+     - medium
+     - Before any trim, the class-AB candidate drew 138 to 140 uA and the class-A candidate 147 to 149 uA, against a branch target of 135 uA. Steering DACs sized for ±4 sigma add 2 to 4 uA each, which takes class A over the 150 uA row.
+     - The input stage is class AB. The branch ledger counts every DAC at full current, every reference branch and every standing current against a target that stays at 135 uA. The auxiliary branches run at the smallest fraction of IB that headroom and poles allow.
+     - The branch ledger of the hand analysis, with every trim at full current. The supply row comes with the dc bench (not built yet).
+   * - DR23
+     - high
+     - With two identical output paths, both squarers reach ``out`` with the same sign, so Iout goes as (Ix² + Iy²)/(2·IB) and holds no product term. An extra mirror in one path only is the delay mismatch that peaked by 6.4 dB.
+     - The output paths are built as HA-4 gives, because the order of mirror nodes first proposed for this finding adds the squarers as well. The pole of path a's cascode is sized to match the inverter's, the inverter has a sizing entry of its own, and the poles and damping ledger prints the delay difference between the paths at all five processes.
+     - The poles and damping ledger of the hand analysis, which prints the delay difference of the output paths. One ac run of the output paths at sf_125 and fs_125, the peaking row and the fault inverter_mirror_one_to_one come with the multiplier schematic and its ac bench (not built yet).
+   * - DR24
+     - high
+     - A balance trim fed from the shared reference and added to an output path adds only a constant. A multiplying DAC on a signal node instead carries 0.3 nA steps and a capacitance that changes with the code, which breaks the delay match.
+     - ``trim_bal`` adds a DAC current to the feeds of squarer b's M1 and M2, for a gain of about −ΔI/IB (10 nA for a step of 0.1 %), and the same current to the squarer's DC-only IB removal. Every node it touches is a DC node. The gain mismatch between the squarers is part of the mismatch ledger, and the range of the trim is set as a ratio at 4 sigma.
+     - The mismatch ledger and the row nonlinearity_mismatch_all (neither built yet).
+   * - DR25
+     - high
+     - With four emulated trims, the core alone already reached 1.56 to 1.63 % in the worst of 20 samples, against a ceiling of 1.6 %. The worst of 220 runs lies near 2.8 sigma rather than 1.9, so the budget for nonlinearity over mismatch does not close on the plan's own figures.
+     - Before any sizing, the row is set out as a budget in which the core's systematic error, the core's trimmed residual with drift, the input path and the DAC steps add up to 1.6 % at 2.8 sigma. The core's share is split into its systematic and random parts, and the larger is cut first. Spreads are calibrated as threshold and β terms at the sizes in use and checked against at least 40 samples. A row that analysis and three attempts show to be out of reach stands with its best figure.
+     - The mismatch ledger (not built yet), and three recorded attempts if the row stays open.
+   * - DR26
+     - high
+     - Half scale saves supply current, but after the 2:1 restore every uA of Iin error counts twice at ``out``, while copies at half current lose only 1/√2 of their sigma. This spends margin that the budget of DR25 does not have. Four DACs at 2 to 4 uA each take the candidates to 183 to 204 uA.
+     - The ledgers of supply, mismatch and poles are solved as one. Current is saved first in branches that carry no signal and by drawing fewer copies from vdd. Half scale is used only where all three ledgers close at ss_125, sf_125 and ff_m40.
+     - The branch ledger of the hand analysis with every trim at full current, and its poles and damping ledger. The mismatch ledger and the supply row, which comes with the dc bench, are not built yet.
+   * - DR27
+     - medium
+     - Nulling the x and y feedthrough slopes one after the other does not converge, because the slopes follow the sum and the difference of the two squarers' errors. With e_a = 0.3 uA and e_b = 0.1 uA the search ends at 0.1 and −0.1 uA, which is 2 % each. Measuring every code costs about 2,700 operating points for each run, or about 11 core-hours over 750 runs.
+     - Each trim is searched against a figure that only it moves: the odd part along Ix = Iy for ``trim_a``, the odd part along Ix = −Iy for ``trim_b``, the even part for ``trim_bal`` and Iout(0, 0) for ``trim_out``. The weight of each bit is measured once, the code is computed from the weights, and the best of a few codes is kept, all at a fixed count of operating points. When the search lands, its run prints that count times the time of one operating point and sets it against the CI budget.
+     - The tests of the trim search on a synthetic block (not built yet), and the run time of each configuration, which ``.ci/run`` prints.
    * - R2-1
      - high
      - Mismatch that shifts a squarer's Iin barely shows in the offset row but breaks the nonlinearity. A 1 % error on a 10 uA copy shifts Iin1 by 0.1 uA. The output moves by only 0.00025 uA at zero inputs, but by (10.1² − 10²)/40 ≈ 0.05 uA at Ix = Iy = 5 uA, which is 2 % of full scale. The error is linear in Ix + Iy, so the gain fit cannot absorb it. The binding nonlinearity row runs without mismatch, and the mismatch row is a stretch row at tt_27 only.
@@ -122,3 +172,8 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - Equation (16) of the paper gives a constant mobility term that cancels between the squarers. The first-order term derived from its own loop depends on Iin, vanishes at zero input and does not cancel, so it leaves a gain error and a cubic term in Iout.
      - The hand analysis keeps the derived term and states its size at the chosen sizing.
      - The derivation tests, which compare the derived term with a numerical solution of the loop.
+   * - HA-4
+     - high
+     - The plan gives each output path one nfet and one pfet mirror node, in opposite order. Squarer b goes through a pfet copy into the 2:1 nfet inverter, and squarer a leaves from its nfet side into a 2:1 pfet return. Every mirror node turns the sign of its current, and a closure node of either type hands IO to ``out`` with the same sign. Two paths with the same number of nodes therefore add the squarers instead of subtracting them. The difference needs one more node in one path than in the other.
+     - Both squarers close their loops through a pfet diode at d3. The output of squarer b goes through a pfet copy into the 2:1 nfet inverter, which sinks from ``out``. The output of squarer a is a pfet copy at twice the closure current, which sources into ``out`` through a pfet cascode whose pole is sized to match the inverter's. The inverter has a sizing entry of its own, so inverter_mirror_one_to_one changes the inverter alone. Taking squarer a's output from copies of its loop devices would put currents of the order of IB on a signal node, which the section Currents of the order of IB of the plan rules out.
+     - The poles and damping ledger of the hand analysis, which prints the delay difference of the output paths, and the peaking row of the ac bench (not built yet).

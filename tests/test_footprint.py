@@ -59,8 +59,8 @@ def fractional_rect(text):
     return text.replace("rect -100 -231 100 169", "rect -100 -231 100 16.9")
 
 
-def no_magscale(text):
-    return text.replace("magscale 1 2\n", "")
+def late_magscale(text):
+    return text.replace("magscale 1 2\n", "").replace("<< end >>", "magscale 1 2\n<< end >>")
 
 
 def word_magscale(text):
@@ -78,7 +78,7 @@ def wrong_first_line(text):
 @pytest.mark.parametrize("damage, message", [
     (truncated, "no '<< end >>'"),
     (fractional_rect, "bad rect line"),
-    (no_magscale, "magscale"),
+    (late_magscale, "magscale after the first rect"),
     (word_magscale, "bad magscale"),
     (zero_magscale, "bad magscale"),
     (wrong_first_line, "first line is not 'magic'"),
@@ -139,3 +139,10 @@ def test_cut_cache_entry(drawn, tmp_path):
     (tmp_path / source.name).write_text(source.read_text()[:40])
     with pytest.raises(FootprintError, match="not valid JSON"):
         footprint.get("nfet", 2.0, 1.0, cache=tmp_path)
+
+
+def test_layout_without_magscale_is_in_lambda():
+    halves = footprint.parse_mag(FIXTURE.read_text())
+    lambdas = footprint.parse_mag(FIXTURE.read_text().replace("magscale 1 2\n", ""))
+    for layer, rects in halves.items():
+        assert [rect.x1 - rect.x0 for rect in lambdas[layer]] == [2 * (rect.x1 - rect.x0) for rect in rects]

@@ -43,7 +43,7 @@ def figures(folder, monkeypatch, capsys):
             (line.split("=") for line in lines if "=" in line)}
 
 
-# hand calculation at 1 kHz, with g1 and bias at ac ground and the 10 uA source at x1 open.
+# hand calculation at 1 kHz, with g1 and bias at ac ground and the 5 uA source at x1 open.
 # The bias pfet feeds M1, so at d1 gds1 (vd - vx) - (gm1 + gmb1) vx = -gds_bias vd, and M1
 # lifts d1 by vd = vx (gm1 + gmb1 + gds1) / (gds1 + gds_bias). The drive leaves x1 through
 # M5, and through M1 into the bias pfet's ro, i = (gm5 + gds_bias) vd + gds5 vx, so
@@ -61,8 +61,8 @@ def agrees(measured, hand):
 
 def test_bias_point(kit):
     _, device = kit
-    assert device["id1"] == pytest.approx(10e-6, rel=0.05)
-    assert device["id5"] == pytest.approx(20e-6, rel=0.05)
+    assert device["id1"] == pytest.approx(2.5e-6, rel=0.05)
+    assert device["id5"] == pytest.approx(7.5e-6, rel=0.05)
 
 
 def test_resistance_matches_hand(kit, monkeypatch, capsys):

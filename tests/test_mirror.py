@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from lazcell import checks, footprint, primitives
+from lazcell.__main__ import _sized
 
 
 @pytest.fixture(scope="module")
@@ -28,6 +29,40 @@ def test_odd_counts_lose_the_group(cache):
     assert centred.groups == [{"name": "mirror", "devices": {"in": 1, "out0": 2, "out1": 2}}]
     uneven = primitives.mirror("m", "nfet", 2.0, 1.0, 1, [1], cache=cache)
     assert uneven.groups == []
+
+
+def test_several_odd_counts_keep_the_centred_devices():
+    assert primitives.mirror_sequence({"in": 1, "out0": 1, "out1": 1}) == (["out0", "in", "out1"], ["in"])
+    assert primitives.mirror_sequence({"in": 2, "out0": 1, "out1": 1, "out2": 1}) == (
+        ["in", "out0", "out1", "out2", "in"], ["in", "out1"])
+    assert primitives.mirror_sequence({"in": 1, "out0": 1, "out1": 2}) == (["out1", "in", "out0", "out1"], ["out1"])
+
+
+def test_odd_outputs_group_only_the_centred_devices(cache):
+    cell = primitives.mirror("m", "nfet", 2.0, 1.0, 2, [1, 1, 1], cache=cache)
+    assert [unit.name for unit in cell.units] == ["dummy_0", "in_0", "out0_0", "out1_0", "out2_0", "in_1", "dummy_1"]
+    assert cell.groups == [{"name": "mirror", "devices": {"in": 2, "out1": 1}}]
+
+
+def test_cascoded_input_has_its_own_drain(cache):
+    cell = primitives.mirror("m", "nfet", 2.0, 1.0, 1, [2], diode=False, cache=cache)
+    assert cell.port_names() == ["in", "in_drain", "out0", "rail", "bulk"]
+    [line] = [line for line in cell.spice().splitlines() if line.startswith("Xin_")]
+    assert line.split()[1:5] == ["in_drain", "in", "rail", "bulk"]
+
+
+def test_sized_mirror_follows_the_table_connection():
+    def device(drain, gate, units):
+        return {"kind": "nfet", "w": 1.0, "l": 1.0, "units": units, "drain": drain, "gate": gate}
+
+    sizing = {"device": {"nd": device("zd", "ix", 2), "nc": device("zc", "ix", 1),
+                         "md": device("d3", "d3", 1), "mc": device("h", "d3", 2)}}
+    design = {"sized_mirror": [{"name": "cascoded", "input": "nd", "outputs": ["nc"]},
+                               {"name": "plain", "input": "md", "outputs": ["mc"]}]}
+    entries = {entry["name"]: entry for _, entry in _sized(design, sizing)}
+    assert entries["cascoded"]["diode"] is False
+    assert entries["plain"]["diode"] is True
+    assert entries["plain"]["input"] == 1 and entries["plain"]["outputs"] == [2]
 
 
 def test_unequal_units_fail_the_centroid_check(cache, tmp_path):

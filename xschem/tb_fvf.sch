@@ -5,19 +5,20 @@ V {}
 S {}
 E {}
 T {flipped voltage follower at x1: quad M1 as the follower over the feedback and bias devices of fvf_x1} -160 -200 0 0 0.4 0.4 {}
-T {x1 takes 10 uA for the loop's M4, so M5 sinks 20 uA as at zero input, and 1 A ac, so |v(x1)| is the resistance} -160 -160 0 0 0.3 0.3 {}
-T {the bias pfet is a copy of a diode of the same four units at 10 uA} -160 -120 0 0 0.3 0.3 {}
+T {x1 takes 5 uA for the loop's M4, so M5 sinks 7.5 uA as at zero input, and 1 A ac, so |v(x1)| is the resistance} -160 -160 0 0 0.3 0.3 {}
+T {the bias pfet is a copy of a diode of the same two units at 2.5 uA} -160 -120 0 0 0.3 0.3 {}
+T {fvf_x1 has no level shift, so M5 takes its gate at d1, and g1 at 1.0 V holds x1 near 0.2 V with M1 and M5 saturated at every corner} -160 -80 0 0 0.3 0.3 {}
 C {vsource.sym} -140 0 0 0 {name=V1 value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -140 -30 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {gnd.sym} -140 30 0 0 {name=l1 lab=0}
-C {vsource.sym} 0 0 0 0 {name=V2 value=1.08 savecurrent=false}
+C {vsource.sym} 0 0 0 0 {name=V2 value=1.0 savecurrent=false}
 C {lab_pin.sym} 0 -30 0 0 {name=p2 sig_type=std_logic lab=g1}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=0}
 C {sky130_fd_pr/pfet_01v8.sym} 180 0 0 0 {name=Mdiode
 L=2
-W=4
+W=3
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -31,10 +32,10 @@ C {lab_pin.sym} 200 -30 0 1 {name=p3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 0 0 0 {name=p4 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 200 30 0 1 {name=p5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 200 0 0 1 {name=p6 sig_type=std_logic lab=vdd}
-C {isource.sym} 320 0 0 0 {name=I1 value=10u}
+C {isource.sym} 320 0 0 0 {name=I1 value=2.5u}
 C {lab_pin.sym} 320 -30 0 0 {name=p7 sig_type=std_logic lab=bias}
 C {gnd.sym} 320 30 0 0 {name=l3 lab=0}
-C {isource.sym} 440 0 0 0 {name=I2 value=10u}
+C {isource.sym} 440 0 0 0 {name=I2 value=5u}
 C {lab_pin.sym} 440 -30 0 0 {name=p8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 30 0 0 {name=p9 sig_type=std_logic lab=x1}
 C {isource.sym} 560 0 0 0 {name=I3 value="dc 0 ac 1"}

@@ -42,8 +42,10 @@ def _sized(data, sizing):
         counts = []
         for name, (_, _, units, _) in zip(entry["outputs"], outputs):
             counts += [1] * units if name in entry.get("split", []) else [units]
+        # an input whose drain is not its gate in the table is closed by a cascode outside the cell
+        reference = devices[entry["input"]]
         yield "mirror", dict(name=entry["name"], device=diode[3], w=diode[0], l=diode[1],
-                             input=diode[2], outputs=counts)
+                             input=diode[2], outputs=counts, diode=reference["drain"] == reference["gate"])
     for entry in data.get("sized_fvf", []):
         follower = size(entry["follower"])[:3] if "follower" in entry else None
         yield "fvf", dict(name=entry["name"], feedback=size(entry["feedback"])[:3],
@@ -63,8 +65,8 @@ def catalogue(path=DESIGN, cache="build/footprints"):
                                      dummies=entry.get("dummies", True), cache=cache))
     for entry in data.get("mirror", []):
         cells.append(primitives.mirror(entry["name"], entry["device"], entry["w"], entry["l"],
-                                       entry["input"], entry["outputs"],
-                                       dummies=entry.get("dummies", True), cache=cache))
+                                       entry["input"], entry["outputs"], dummies=entry.get("dummies", True),
+                                       diode=entry.get("diode", True), cache=cache))
     for entry in data.get("fvf", []):
         follower = entry.get("follower")
         cells.append(primitives.fvf(entry["name"], tuple(entry["feedback"]), tuple(entry["bias"]),

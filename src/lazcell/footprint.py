@@ -82,6 +82,7 @@ def parse_mag(text):
         raise FootprintError("not a Magic layout: first line is not 'magic'")
     if "<< end >>" not in (line.strip() for line in lines):
         raise FootprintError("truncated Magic layout: no '<< end >>' line")
+    # magic leaves out the magscale line where every coordinate is a whole lambda
     scale = None
     layers = {}
     layer = None
@@ -90,6 +91,8 @@ def parse_mag(text):
         if not words:
             continue
         if words[0] == "magscale":
+            if layers:
+                raise FootprintError(f"line {number}: magscale after the first rect")
             try:
                 scale = int(words[1]) / int(words[2])
             except (IndexError, ValueError, ZeroDivisionError) as error:
@@ -110,14 +113,12 @@ def parse_mag(text):
             except ValueError as error:
                 raise FootprintError(f"line {number}: bad rect line {line!r}") from error
             if scale is None:
-                raise FootprintError("rect before magscale")
+                scale = 1.0
             # one internal unit of sky130A with magscale 1 2 is 5 nm
             unit = int(round(10 * scale))
             if unit % GRID_NM:
                 raise FootprintError(f"unsupported magscale {scale}")
             layers.setdefault(layer, []).append(Rect(*(value * unit for value in values)))
-    if scale is None:
-        raise FootprintError("no magscale line")
     return layers
 
 

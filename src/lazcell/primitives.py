@@ -311,19 +311,31 @@ def quad(name, device, sizes, rows=1, dummies=True, with_ring=True, kit="sky130A
 
 
 def mirror_sequence(counts):
-    """One common-centroid row, or None where more than one device has an odd unit count."""
-    odd = [name for name, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        return None
+    """One row, mirrored about its middle but for the odd units placed there, and its centred devices.
+
+    A device is centred where all of its units pair off about the middle or its odd unit sits in
+    the very middle, which the first device (the input) takes where it can.
+    """
     half = interleaved({name: count // 2 for name, count in counts.items()})
-    return half + odd + half[::-1]
+    odd = [name for name, count in counts.items() if count % 2]
+    first = next(iter(counts))
+    if first in odd:
+        odd.remove(first)
+        odd.insert(len(odd) // 2, first)
+    centred = [name for name, count in counts.items() if count % 2 == 0]
+    if len(odd) % 2:
+        centred.append(odd[len(odd) // 2])
+    return half + odd + half[::-1], centred
 
 
-def mirror(name, device, w, l, input_units, output_units, dummies=True, with_ring=True,
+def mirror(name, device, w, l, input_units, output_units, dummies=True, with_ring=True, diode=True,
            kit="sky130A", cache="build/footprints"):
     """Current mirror of equal units: a diode-connected input and one or more outputs.
 
-    `output_units` lists the unit count of each output, so (2,) is a 2:1 copy.
+    `output_units` lists the unit count of each output, so (2,) is a 2:1 copy. Without `diode`
+    the input's drain is its own port, `in_drain`, for a cascode that closes the diode outside.
+    The matched group holds the centred devices only, since the odd units of the others sit
+    beside the middle.
     """
     _check_device(device)
     if input_units < 1 or not output_units or min(output_units) < 1:
@@ -331,20 +343,21 @@ def mirror(name, device, w, l, input_units, output_units, dummies=True, with_rin
     unit_print = footprint.get(device, w, l, "top", kit, cache)
     outputs = [f"out{index}" for index in range(len(output_units))]
     counts = {"in": input_units, **dict(zip(outputs, output_units))}
-    row = mirror_sequence(counts)
-    centred = row is not None
-    if not centred:
-        row = interleaved(counts)
+    row, centred = mirror_sequence(counts)
     if dummies:
         row = ["dummy"] + row + ["dummy"]
 
     cell = Cell(name, kit, generator="mirror")
     nets = {key: {"d": key, "g": "in", "s": "rail"} for key in counts}
+    drains = outputs
+    if not diode:
+        nets["in"]["d"] = "in_drain"
+        drains = ["in_drain"] + outputs
     prints = {key: unit_print for key in counts}
-    _array(cell, device, prints, [row], nets, ["in"], outputs + ["rail"], with_ring)
-    if centred:
-        cell.groups.append({"name": "mirror", "devices": counts})
-    order = ["in"] + outputs + ["rail", "bulk"]
+    _array(cell, device, prints, [row], nets, ["in"], drains + ["rail"], with_ring)
+    if len(centred) > 1:
+        cell.groups.append({"name": "mirror", "devices": {key: counts[key] for key in counts if key in centred}})
+    order = ["in"] + drains + ["rail", "bulk"]
     cell.ports.sort(key=lambda port: order.index(port.name))
     return cell
 

@@ -3,21 +3,34 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import devices, ledgers, report
+from .. import footprint
+from . import design, devices, ledgers, report
 
 
-def run(design_dir, doc_dir, build="build", limits_file="signoff/multiplier.limits.toml"):
+def footprints(cache):
+    """Footprint area in um2 of one unit of a device, as Magic's generator draws it."""
+    def area(part):
+        box = footprint.get(part.kind, part.w, part.l, cache=cache).bbox
+        return (box.x1 - box.x0) * (box.y1 - box.y0) / 1e6
+    return area
+
+
+def run(design_dir, doc_dir, build="build", limits_file="signoff/multiplier.limits.toml", attempts=True):
     try:
         limits = tomllib.loads(Path(limits_file).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"analysis: cannot read {limits_file}: {error}")
-    table = devices.extract(limits_file, build)
-    results = ledgers.all_ledgers(table, limits)
+    variants = [(title, change, design.build(sizes, cascoded))
+                for title, change, sizes, cascoded in design.ATTEMPTS] if attempts else []
+    table = devices.extract(design.all_parts(), limits_file, build)
+    area = footprints(str(Path(build) / "footprints"))
+    results = ledgers.all_ledgers(table, limits, design.DEVICES, area)
+    recorded = [(title, change, ledgers.all_ledgers(table, limits, built, area)) for title, change, built in variants]
     design_dir, doc_dir = Path(design_dir), Path(doc_dir)
     design_dir.mkdir(parents=True, exist_ok=True)
     doc_dir.mkdir(parents=True, exist_ok=True)
     (design_dir / "sizing.toml").write_text(report.sizing_toml())
-    (doc_dir / "hand-analysis.md").write_text(report.render(results, table, limits))
+    (doc_dir / "hand-analysis.md").write_text(report.render(results, table, limits, recorded))
     return results
 
 
@@ -30,7 +43,7 @@ def main(argv=None):
     results = run(args.design, args.doc, args.build)
     for ledger in results:
         verdict = "met" if ledger.passed else "MISSED"
-        print(f"{ledger.name:12s} {verdict:7s} worst {ledger.worst:.4g} at {ledger.worst_where}")
+        print(f"{ledger.name:22s} {verdict:7s} worst {ledger.worst:.4g} at {ledger.worst_where}")
     missed = [ledger.name for ledger in results if not ledger.passed]
     if missed:
         print(f"analysis: {len(missed)} ledgers missed: {', '.join(missed)}")

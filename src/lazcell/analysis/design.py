@@ -4,9 +4,20 @@ from dataclasses import dataclass
 IB = 10.0
 INPUT_RANGE = 5.0
 GRID = [float(value) for value in range(-5, 6)]
-PIN_STANDING = 6.0      # standing current of each input pin diode
-OUTPUT_STANDING = 1.5   # standing current of each squarer output, cancelled at out
-LEVEL = "mlv"           # triode device that lifts the follower sources of M1 and M4
+UNIT = IB / 8           # current of one reference unit
+SCALE = 0.5             # the loops run at IB/2 and take half the input current
+IB_LOOP = SCALE * IB
+RESTORE = 2             # output units for each closure unit
+STANDING = UNIT         # standing current of each squarer output, cancelled at out
+FVF_BIAS = 2 * UNIT     # follower bias of the input stage's pfet FVF
+QUIESCENT = 2 * UNIT    # class-AB quiescent current of each pin half
+SHIFT_BIAS = 2 * UNIT   # bias of each level-shift follower
+
+# attempts may switch this on to cascode mob like moa
+CASCODED_INVERTER_INPUT = False
+
+VDD = "vdd"
+VSS = "vss"
 
 
 @dataclass(frozen=True)
@@ -16,8 +27,12 @@ class Device:
     w: float            # width of one unit
     l: float
     units: int
-    role: str           # loop, follower, dc or signal
+    role: str           # loop, follower, dc, signal, bias or cascode
+    drain: str
+    gate: str
+    source: str
     where: str
+    size: str = ""
 
     @property
     def width(self):
@@ -27,108 +42,280 @@ class Device:
     def area(self):
         return self.width * self.l
 
-
-def standing_feeds():
-    """Net DC current into d3 and h of each squarer, with the pin standing currents they cancel."""
-    s = PIN_STANDING
-    return {
-        ("a", "d3"): IB - OUTPUT_STANDING,
-        ("a", "h"): IB - OUTPUT_STANDING,
-        ("b", "d3"): IB - OUTPUT_STANDING + 2 * s,
-        ("b", "h"): IB - OUTPUT_STANDING - 2 * s,
-    }
+    @property
+    def bulk(self):
+        return VSS if self.kind == "nfet" else VDD
 
 
-def _feed(tag, node):
-    current = standing_feeds()[(tag, node)]
-    if current >= 0:
-        return Device(f"p{node}{tag}", "pfet", 4.0, 2.0, 4, "dc", f"standing feed of {node}{tag}, {current:g} uA")
-    return Device(f"n{node}{tag}", "nfet", 2.0, 4.0, 1, "dc", f"standing sink of {node}{tag}, {-current:g} uA")
+# unit devices; every matched device is a whole number of one of these
+SIZES = {
+    "reference": ("nfet", 1.0, 4.0),       # ib diode unit, UNIT each
+    "low": ("nfet", 4.0, 2.0),             # low-overdrive sink unit for bias nodes near ground
+    "source": ("pfet", 3.0, 2.0),          # pfet DC unit, UNIT each
+    "loop": ("nfet", 1.0, 4.0),            # squarer loop unit, IB_LOOP/4 each at zero input
+    "feedback": ("nfet", 12.0, 0.5),       # FVF feedback devices
+    "shift": ("nfet", 4.0, 1.0),           # level-shift followers
+    "closure": ("pfet", 2.0, 1.0),         # closure diode, its copy into h and the output copies
+    "delay": ("pfet", 4.0, 0.5),           # cascode that matches path a's delay to the inverter's
+    "inverter": ("nfet", 2.0, 1.0),        # 2:1 inverter of path b
+    "cascode_n": ("nfet", 2.0, 0.5),
+    "cascode_p": ("pfet", 2.0, 0.5),
+    "pin": ("nfet", 1.0, 1.0),             # class-AB pair, its replica stack and its nfet copies
+    "pin_cascode": ("nfet", 4.0, 0.5),
+    "fvf": ("pfet", 4.0, 0.5),             # input FVF device, its copies and the pull inversion
+    "fvf_cascode": ("pfet", 4.0, 0.5),
+    "fvf_follower": ("pfet", 8.0, 0.5),
+    "gate_level": ("nfet", 0.42, 4.0),     # loop gate diode
+    "bias_vcp": ("pfet", 0.6, 2.0),
+    "bias_vcn": ("nfet", 0.42, 4.0),
+    "bias_vci": ("nfet", 0.42, 4.0),
+    "bias_vcq": ("pfet", 0.42, 2.0),
+    "bias_vbp": ("pfet", 0.42, 6.0),
+    "bias_vck": ("pfet", 0.42, 6.0),
+}
 
 
-def _squarer(tag):
+def unit(name, size, units, role, drain, gate, source, where):
+    kind, w, l = SIZES[size]
+    return Device(name, kind, w, l, units, role, drain, gate, source, where, size)
+
+
+def reference():
     return [
-        Device(f"m2{tag}", "nfet", 2.0, 4.0, 2, "loop", f"up device and follower, gate h{tag}, source x2{tag}"),
-        Device(f"m3{tag}", "nfet", 2.0, 4.0, 2, "loop", f"down device, gate g, source x2{tag}, drain d3{tag}"),
-        Device(f"m4{tag}", "nfet", 2.0, 4.0, 2, "loop", f"down device, diode at h{tag}, source x1"),
-        Device(f"m6{tag}", "nfet", 4.0, 0.5, 2, "follower", f"feedback of m2{tag}, sinks x2{tag}"),
-        Device(f"p2{tag}", "pfet", 4.0, 2.0, 4, "dc", f"IB into the drain of m2{tag}"),
-        _feed(tag, "d3"),
-        _feed(tag, "h"),
-        Device(f"md{tag}", "pfet", 1.0, 1.0, 1, "signal", f"diode at d3{tag}, carries IO and the output standing"),
-        Device(f"mc{tag}", "pfet", 1.0, 1.0, 1, "signal", f"copy of md{tag} into h{tag}"),
-        Device(f"mo{tag}", "pfet", 1.0, 1.0, 1, "signal", f"copy of md{tag} to the output"),
+        unit("mr", "reference", 8, "dc", "ib", "ib", VSS, "ib diode, the reference of every DC current"),
+        unit("mrc", "reference", 1, "dc", "pr", "ib", VSS, "one unit of IB into the pfet reference"),
+        unit("mrp", "source", 1, "dc", "ypr", "pr", VDD, "pfet reference diode, cascoded like the feeds"),
+        unit("kpr", "cascode_p", 1, "cascode", "pr", "vcp", "ypr", "cascode of the pfet reference"),
+        unit("pg", "source", 2, "bias", "g", "pr", VDD, "feed of the loop gate diode"),
+        unit("mg", "gate_level", 1, "bias", "g", "g", VSS, "gate level of m1 and m3, sets x1 by its overdrive"),
+        unit("prl", "source", 1, "bias", "rl", "pr", VDD, "feed of the low-overdrive sink reference"),
+        unit("mrl", "low", 1, "bias", "rl", "rl", VSS, "low-overdrive sink reference"),
+        unit("ncp", "reference", 1, "bias", "vcp", "ib", VSS, "sink of the feed cascode bias"),
+        unit("mvcp", "bias_vcp", 1, "bias", "vcp", "vcp", VDD, "gate of the feed cascodes"),
+        unit("pcn", "source", 1, "bias", "vcn", "pr", VDD, "feed of the inverter cascode bias"),
+        unit("mvcn", "bias_vcn", 1, "bias", "vcn", "vcn", VSS, "gate of the inverter cascodes"),
+        unit("pci", "source", 1, "bias", "vci", "pr", VDD, "feed of the input nfet cascode bias"),
+        unit("mci", "bias_vci", 1, "bias", "vci", "vci", VSS, "gate of the input nfet cascodes"),
+        unit("ncq", "low", 1, "bias", "vcq", "rl", VSS, "sink of the input pfet cascode bias"),
+        unit("mvcq", "bias_vcq", 1, "bias", "vcq", "vcq", VDD, "gate of the input pfet cascodes"),
+        unit("nbp", "low", 1, "bias", "vbp", "rl", VSS, "sink of the input FVF follower bias"),
+        unit("mbp", "bias_vbp", 1, "bias", "vbp", "vbp", VDD, "gate of the input FVF followers"),
+        unit("nck", "low", 1, "bias", "vck", "rl", VSS, "sink of the delay cascode bias"),
+        unit("mvck", "bias_vck", 1, "bias", "vck", "vck", VDD, "gate of the delay cascode"),
     ]
 
 
-DEVICES = (
-    [
-        Device("mg", "nfet", 2.0, 4.0, 2, "dc", "replica of m1, diode at ib, which is g"),
-        Device("mr1", "nfet", 1.0, 4.0, 1, "dc", "quarter copy of IB into the pfet reference, source at r"),
-        Device("mlv", "nfet", 1.0, 4.0, 1, "dc", "triode level at r under the replica, gate at vdd"),
-        Device("mrp", "pfet", 4.0, 2.0, 1, "dc", "pfet reference diode at IB/4"),
-        Device("m1", "nfet", 2.0, 4.0, 2, "loop", "up device and follower shared by both loops, gate g, source x1"),
-        Device("m5", "nfet", 4.0, 0.5, 4, "follower", "feedback of m1, sinks x1 for both loops"),
-        Device("p1", "pfet", 4.0, 2.0, 4, "dc", "IB into the drain of m1"),
-        Device("pxs", "pfet", 4.0, 2.0, 3, "dc", "standing current of pin ix"),
-        Device("mxd", "nfet", 1.0, 2.0, 1, "signal", "diode at ix"),
-        Device("mxc", "nfet", 1.0, 2.0, 3, "signal", "copies of ix into pxd, d3a, d3b"),
-        Device("pxd", "pfet", 2.0, 2.0, 1, "signal", "pfet diode of the ix inversion"),
-        Device("pxc", "pfet", 2.0, 2.0, 2, "signal", "copies of the ix inversion into ha, hb"),
-        Device("nys", "nfet", 2.0, 4.0, 1, "dc", "standing sink of pin iy"),
-        Device("myd", "pfet", 2.0, 2.0, 1, "signal", "pfet diode at iy"),
-        Device("myc", "pfet", 2.0, 2.0, 3, "signal", "copies of iy into nyd, d3a, hb"),
-        Device("nyd", "nfet", 1.0, 2.0, 1, "signal", "nfet diode of the iy inversion"),
-        Device("nyc", "nfet", 1.0, 2.0, 2, "signal", "copies of the iy inversion into ha, d3b"),
-        Device("ni", "nfet", 1.0, 1.0, 1, "signal", "inverter diode fed by mob"),
-        Device("nic", "nfet", 1.0, 1.0, 1, "signal", "inverter copy that sinks from out"),
+def squarer(tag):
+    def node(name):
+        return f"{name}{tag}"
+
+    return [
+        unit(f"pf1{tag}", "source", 2, "dc", node("d1"), "pr", VDD, f"feed of the follower m1{tag}"),
+        unit(f"pf2{tag}", "source", 2, "dc", node("d2"), "pr", VDD, f"feed of the follower m2{tag}"),
+        unit(f"m1{tag}", "loop", 2, "loop", node("d1"), "g", node("x1"), "up device and follower, source x1"),
+        unit(f"m2{tag}", "loop", 2, "loop", node("d2"), node("h"), node("x2"), "up device and follower, source x2"),
+        unit(f"m3{tag}", "loop", 4, "loop", node("d3"), "g", node("x2"), "down device, drain d3"),
+        unit(f"m4{tag}", "loop", 4, "loop", node("h"), node("h"), node("x1"), "down device, diode at h"),
+        unit(f"m5{tag}", "feedback", 1, "follower", node("x1"), node("s1"), VSS, "FVF feedback of m1, sinks x1"),
+        unit(f"m6{tag}", "feedback", 1, "follower", node("x2"), node("s2"), VSS, "FVF feedback of m2, sinks x2"),
+        unit(f"m7{tag}", "shift", 1, "follower", VDD, node("d1"), node("s1"), "level shift from d1 to the gate of m5"),
+        unit(f"m8{tag}", "shift", 1, "follower", VDD, node("d2"), node("s2"), "level shift from d2 to the gate of m6"),
+        unit(f"n7{tag}", "reference", 2, "dc", node("s1"), "ib", VSS, "bias of the level shift m7"),
+        unit(f"n8{tag}", "reference", 2, "dc", node("s2"), "ib", VSS, "bias of the level shift m8"),
+        unit(f"pfh{tag}", "source", 3, "dc", node("yfh"), "pr", VDD, "standing feed of h, IB/2 less the standing output"),
+        unit(f"kfh{tag}", "cascode_p", 3, "cascode", node("h"), "vcp", node("yfh"), "cascode of the feed of h"),
+        unit(f"pfd{tag}", "source", 3, "dc", node("yfd"), "pr", VDD, "standing feed of d3, IB/2 less the standing output"),
+        unit(f"kfd{tag}", "cascode_p", 3, "cascode", node("d3"), "vcp", node("yfd"), "cascode of the feed of d3"),
+        unit(f"md{tag}", "closure", 1, "signal", node("d3"), node("d3"), VDD, "closure diode, carries IO + s"),
+        unit(f"mc{tag}", "closure", 1, "signal", node("h"), node("d3"), VDD, "copy of the closure into h"),
     ]
-    + _squarer("a")
-    + _squarer("b")
-)
 
 
-def device(name):
-    for entry in DEVICES:
+def output():
+    devices = [
+        unit("moa", "closure", 2, "signal", "yoa", "d3a", VDD, "copy of squarer a's closure, twice its current"),
+        unit("koa", "delay", 2, "signal", "out", "vck", "yoa", "cascode whose pole matches the inverter's"),
+    ]
+    if CASCODED_INVERTER_INPUT:
+        devices += [
+            unit("mob", "closure", 1, "signal", "yob", "d3b", VDD, "copy of squarer b's closure into the inverter"),
+            unit("kob", "delay", 1, "signal", "ni", "vck", "yob", "cascode that gives mob the drain voltage of moa"),
+        ]
+    else:
+        devices += [unit("mob", "closure", 1, "signal", "ni", "d3b", VDD, "copy of squarer b's closure into the inverter")]
+    devices += [
+        unit("kni", "cascode_n", 1, "signal", "ni", "vcn", "zi", "cascode of the inverter diode"),
+        unit("ni", "inverter", 1, "signal", "zi", "ni", VSS, "inverter diode"),
+        unit("nic", "inverter", 2, "signal", "zo", "ni", VSS, "inverter output, sinks twice squarer b's output"),
+        unit("kno", "cascode_n", 2, "signal", "out", "vcn", "zo", "cascode of the inverter output"),
+    ]
+    return devices
+
+
+# each input's +I and -I nodes; squarer a takes (ix + iy)/2 and b takes (ix - iy)/2
+INJECTIONS = {
+    "x": {"plus": ["ha", "hb"], "minus": ["d3a", "d3b"]},
+    "y": {"plus": ["ha", "d3b"], "minus": ["d3a", "hb"]},
+}
+
+
+def input_stage(pin):
+    def node(name):
+        return f"{name}{pin}"
+
+    pin_node = f"i{pin}"
+    devices = [
+        unit(f"kd{pin}", "pin_cascode", 2, "cascode", pin_node, "vci", node("zd"), "cascode of the pull diode"),
+        unit(f"nd{pin}", "pin", 2, "signal", node("zd"), pin_node, VSS, "pull half, diode at the pin"),
+        unit(f"nu{pin}", "pin", 2, "signal", node("q"), node("vb"), pin_node, "push half, from q into the pin"),
+        unit(f"pq{pin}", "source", 1, "bias", node("vb"), "pr", VDD, "feed of the replica stack"),
+        unit(f"rt{pin}", "pin", 1, "bias", node("vb"), node("vb"), node("rb"), "replica of the push half"),
+        unit(f"rb{pin}", "pin", 1, "bias", node("rb"), node("rb"), VSS, "replica of the pull half"),
+        unit(f"pf{pin}", "fvf", 4, "signal", node("yq"), node("rp"), VDD, "FVF device, carries the push half and the FVF bias"),
+        unit(f"kq{pin}", "fvf_cascode", 4, "cascode", node("q"), "vcq", node("yq"), "cascode of the FVF device"),
+        unit(f"pw{pin}", "fvf_follower", 1, "follower", node("rp"), "vbp", node("q"), "FVF follower, holds q"),
+        unit(f"nw{pin}", "reference", 2, "dc", node("rp"), "ib", VSS, "FVF follower bias"),
+        unit(f"ndi{pin}", "pin", 1, "signal", node("zdi"), pin_node, VSS, "half copy of the pull half, to be inverted"),
+        unit(f"kdi{pin}", "pin_cascode", 1, "cascode", node("pn"), "vci", node("zdi"), "its cascode"),
+        unit(f"mpn{pin}", "fvf", 1, "signal", node("ypn"), node("pn"), VDD, "inverted pull half, pfet diode"),
+        unit(f"kpn{pin}", "fvf_cascode", 1, "cascode", node("pn"), "vcq", node("ypn"), "its cascode"),
+        unit(f"pfi{pin}", "fvf", 2, "signal", node("ypi"), node("rp"), VDD, "half copy of the FVF device, to be inverted"),
+        unit(f"kpi{pin}", "fvf_cascode", 2, "cascode", node("np"), "vcq", node("ypi"), "its cascode"),
+        unit(f"nwi{pin}", "reference", 1, "dc", node("np"), "ib", VSS, "removes the FVF bias from the inverted push half"),
+        unit(f"knp{pin}", "pin_cascode", 1, "cascode", node("np"), "vci", node("znp"), "cascode of the inverted push diode"),
+        unit(f"mnp{pin}", "pin", 1, "signal", node("znp"), node("np"), VSS, "inverted push half, nfet diode"),
+    ]
+    for index, target in enumerate(INJECTIONS[pin]["minus"]):
+        devices += [
+            unit(f"ndc{pin}{index}", "pin", 1, "signal", node(f"zm{index}"), pin_node, VSS, f"sinks half the pull half from {target}"),
+            unit(f"kdc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zm{index}"), "its cascode"),
+            unit(f"pfc{pin}{index}", "fvf", 2, "signal", node(f"ym{index}"), node("rp"), VDD, f"sources half the push half into {target}"),
+            unit(f"kfc{pin}{index}", "fvf_cascode", 2, "cascode", target, "vcq", node(f"ym{index}"), "its cascode"),
+            unit(f"nwc{pin}{index}", "reference", 1, "dc", target, "ib", VSS, "removes the FVF bias that the copy carries"),
+        ]
+    for index, target in enumerate(INJECTIONS[pin]["plus"]):
+        devices += [
+            unit(f"mpc{pin}{index}", "fvf", 1, "signal", node(f"yp{index}"), node("pn"), VDD, f"sources half the pull half into {target}"),
+            unit(f"kpc{pin}{index}", "fvf_cascode", 1, "cascode", target, "vcq", node(f"yp{index}"), "its cascode"),
+            unit(f"mnc{pin}{index}", "pin", 1, "signal", node(f"zp{index}"), node("np"), VSS, f"sinks half the push half from {target}"),
+            unit(f"knc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zp{index}"), "its cascode"),
+        ]
+    return devices
+
+
+def device(name, devices=None):
+    for entry in devices or DEVICES:
         if entry.name == name:
             return entry
     raise KeyError(f"no device {name}")
 
 
+def build(sizes=None, cascoded_inverter_input=False):
+    """Every device of the block, with some unit sizes replaced where sizes names them."""
+    global SIZES, CASCODED_INVERTER_INPUT
+    saved = SIZES, CASCODED_INVERTER_INPUT
+    SIZES = {**saved[0], **(sizes or {})}
+    CASCODED_INVERTER_INPUT = cascoded_inverter_input
+    try:
+        return reference() + squarer("a") + squarer("b") + output() + input_stage("x") + input_stage("y")
+    finally:
+        SIZES, CASCODED_INVERTER_INPUT = saved
+
+
+DEVICES = build()
+
+
+# the recorded attempts against the ledgers that the chosen sizes miss
+ATTEMPTS = [
+    ("higher loop overdrive", "loop unit W = 0.8 um", {"loop": ("nfet", 0.8, 4.0)}, False),
+    ("shorter loop devices", "loop unit W = 0.5 um, L = 2 um", {"loop": ("nfet", 0.5, 2.0)}, False),
+    ("cascoded inverter input", "mob through a delay cascode like moa", {}, True),
+    ("larger input units", "pin unit 2 x 2 um, input pfet unit 4 x 1 um",
+     {"pin": ("nfet", 2.0, 2.0), "fvf": ("pfet", 4.0, 1.0)}, False),
+    ("slower feedback, faster shift", "feedback unit W = 6 um, shift unit 8 x 0.5 um",
+     {"feedback": ("nfet", 6.0, 0.5), "shift": ("nfet", 8.0, 0.5)}, False),
+]
+
+
+def all_parts():
+    """The chosen devices and every attempt's, which one device table covers."""
+    return list(DEVICES) + [part for _, _, sizes, cascoded in ATTEMPTS for part in build(sizes, cascoded)]
+
+
+# trims, a first estimate that the mismatch ledger replaces
+@dataclass(frozen=True)
+class Trim:
+    name: str
+    bits: int
+    step_ua: float      # step in the unit of the error it nulls
+    unit: str
+    full_ua: float      # current drawn from vdd at the code that draws most
+    gate_um2: float     # gate area of its sources, switches and reference
+    where: str
+
+
+TRIMS = [
+    Trim("trim_a", 6, 0.0125, "uA of Iin", 0.8, 40.0, "steers each bit between ha and d3a; the fixed half is a DC sink"),
+    Trim("trim_b", 6, 0.0125, "uA of Iin", 0.8, 40.0, "steers each bit between hb and d3b; the fixed half is a DC sink"),
+    Trim("trim_bal", 5, 0.1, "% of squarer b's gain", 0.4, 20.0, "adds to b's follower feeds and to its standing removal"),
+    Trim("trim_out", 6, 0.02, "uA of Iout", 1.3, 40.0, "sources into out against a fixed sink of half its range"),
+]
+
+
+# ideal currents
+
 def squarer_inputs(ix, iy):
-    """Iin of squarer a and b; d3 receives -Iin and h receives +Iin."""
-    return {"a": ix + iy, "b": ix - iy}
+    """Iin of squarer a and b at half scale; h receives +Iin and d3 receives -Iin."""
+    return {"a": SCALE * (ix + iy), "b": SCALE * (ix - iy)}
 
 
 def loop_currents(iin):
-    """Ideal branch currents of one squarer at its input current."""
-    if abs(iin) > 2 * IB:
-        raise ValueError(f"out of range: |Iin| = {abs(iin)} uA is past 2·IB")
-    io = iin * iin / (4 * IB)
-    return {
-        "m2": IB,
-        "m3": IB - iin + io, "m4": IB + iin + io,
-        "m6": IB + IB - iin + io,
-        "md": io + OUTPUT_STANDING, "io": io,
-    }
+    """Ideal branch currents of one squarer at its (half-scale) input current."""
+    if abs(iin) > 2 * IB_LOOP:
+        raise ValueError(f"out of range: |Iin| = {abs(iin)} uA is past 2 IB/2")
+    io = iin * iin / (4 * IB_LOOP)
+    half = IB_LOOP / 2
+    i3 = IB_LOOP + io - iin
+    i4 = IB_LOOP + io + iin
+    return {"m1": half, "m2": half, "m3": i3, "m4": i4, "m5": half + i4, "m6": half + i3,
+            "closure": io + STANDING, "io": io}
+
+
+def class_ab(current, quiescent=QUIESCENT):
+    """(pull, push) halves of a class-AB pin whose square-law pair keeps sqrt(pull) + sqrt(push) constant."""
+    total = 2 * quiescent ** 0.5
+    difference = current / total
+    return ((total + difference) / 2) ** 2, ((total - difference) / 2) ** 2
 
 
 def supply_branches(ix, iy):
-    """Current of every branch drawn from vdd, in uA, the bench's IB source included."""
-    s = PIN_STANDING
-    branches = {
-        "ib source of the bench": IB,
-        "mrp": IB / 4, "p1": IB,
-        "pxs": s, "pxd": s + ix, "pxc": 2 * (s + ix),
-        "myd": s - iy, "myc": 3 * (s - iy),
-    }
-    feeds = standing_feeds()
+    """Current of every branch drawn from vdd, in uA, the bench's IB source and every trim at full current."""
+    branches = {"ib source of the bench": IB}
+    for part in reference():
+        if part.kind == "pfet" and part.role in ("dc", "bias") and part.source == VDD and part.drain != "ypr":
+            branches[part.name] = UNIT * part.units if part.gate == "pr" else UNIT
+    branches["mrp"] = UNIT
     inputs = squarer_inputs(ix, iy)
     for tag in "ab":
         loop = loop_currents(inputs[tag])
-        branches[f"p2{tag}"] = IB
-        branches[f"pd3{tag}"] = max(feeds[(tag, "d3")], 0.0)
-        branches[f"ph{tag}"] = max(feeds[(tag, "h")], 0.0)
-        for name in ("md", "mc", "mo"):
-            branches[f"{name}{tag}"] = loop["md"]
+        branches[f"pf1{tag}"] = 2 * UNIT
+        branches[f"pf2{tag}"] = 2 * UNIT
+        branches[f"m7{tag}"] = SHIFT_BIAS
+        branches[f"m8{tag}"] = SHIFT_BIAS
+        branches[f"pfh{tag}"] = IB_LOOP - STANDING
+        branches[f"pfd{tag}"] = IB_LOOP - STANDING
+        branches[f"md{tag}"] = loop["closure"]
+        branches[f"mc{tag}"] = loop["closure"]
+    branches["moa"] = RESTORE * loop_currents(inputs["a"])["closure"]
+    branches["mob"] = loop_currents(inputs["b"])["closure"]
+    for pin, current in (("x", ix), ("y", iy)):
+        pull, push = class_ab(current)
+        branches[f"pq{pin}"] = QUIESCENT / 2
+        branches[f"pf{pin}"] = push + FVF_BIAS
+        branches[f"pfi{pin}"] = (push + FVF_BIAS) / 2
+        branches[f"pfc{pin}"] = 2 * (push + FVF_BIAS) / 2
+        branches[f"mpn{pin}"] = pull / 2
+        branches[f"mpc{pin}"] = 2 * pull / 2
+    for trim in TRIMS:
+        branches[trim.name] = trim.full_ua
     return branches

@@ -1,4 +1,3 @@
-import bisect
 import hashlib
 import json
 import math
@@ -9,23 +8,25 @@ import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
-DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-LENGTHS = (0.5, 1.0, 2.0, 4.0)
-WIDTH_OVER_LENGTH = 4
+import numpy
+from scipy.interpolate import PchipInterpolator
 
-# diode current densities in uA per square
-FIT_DENSITIES = (0.625, 5.625)
-DENSITIES = (0.625, 1.0, 2.5, 5.625, 10.0, 22.5)
-REFERENCE_DENSITY = 10.0
+DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+# diode currents of one unit device, in uA; the table spans weak to strong inversion
+CURRENTS = (0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.6, 2.5, 4.0, 6.0, 9.0, 14.0, 20.0, 30.0)
+REFERENCE_CURRENT = 2.5
+FIT_CURRENTS = (1.0, 9.0)
 SOURCE_BULK = (0.2, 0.4)
-DRAIN_SOURCE = (0.6, 0.9)
+DRAIN_SOURCE = (0.4, 1.0)
 
 # threshold mismatch area coefficients in mV um
 AVT = {"nfet": 3.4, "pfet": 5.9}
 
-KEYS = ("vth", "kp", "lambda", "cgg_per_um2", "vgs_per_square", "dvgs_vsb")
+KEYS = ("vth", "kp", "lambda", "cgg_per_um2", "vgs", "dvgs_vsb")
 RESULTS = "results.txt"
 TIMEOUT = 300
 LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -35,12 +36,21 @@ class DeviceError(RuntimeError):
     pass
 
 
+def size_key(kind, w, l):
+    return f"{_device(kind)}_w{_tag(w)}_l{_tag(l)}"
+
+
+def key_of(part):
+    return size_key(part.kind, part.w, part.l)
+
+
 @dataclass(frozen=True)
 class Run:
     corner: str
     device: str
     text: str
     names: tuple
+    sizes: tuple
 
     @property
     def folder_name(self):
@@ -50,38 +60,47 @@ class Run:
 @dataclass(frozen=True)
 class Transistor:
     corner: str
-    device: str
-    length: float
+    key: str
+    w: float
+    l: float
     vth: float
     kp: float
     lambda_: float
     cgg_per_um2: float
-    vgs_per_square: dict
+    vgs_table: dict
     dvgs_vsb: dict
 
-    def vgs(self, current_ua, w, l):
-        """Diode gate-source voltage (VSG for a pfet) of a w/l device at current_ua, in V.
+    def vgs(self, current_ua):
+        """Diode gate-source voltage (VSG for a pfet) of one unit at current_ua, in V.
 
-        Between the measured densities the table is interpolated linearly in
-        log(density). Past either end the square law with the fitted kp is
-        continued from the end point, which keeps the curve continuous.
+        Inside the table the curve is a monotone cubic in log(current), so its slope is smooth
+        enough for the loop law. Past either end the square law with the fitted kp is continued
+        from the end point.
         """
-        if not math.isclose(l, self.length, rel_tol=1e-9):
-            raise DeviceError(f"{self.device} record is for L = {self.length:g} um, not {l:g} um")
-        if current_ua <= 0 or w <= 0:
-            raise DeviceError(f"vgs needs a positive current and width, got {current_ua} uA, W = {w} um")
-        density = current_ua / (w / l)
-        points = sorted(self.vgs_per_square.items())
-        densities = [point[0] for point in points]
+        if not current_ua > 0:
+            raise DeviceError(f"vgs needs a positive current, got {current_ua} uA")
+        points = sorted(self.vgs_table.items())
+        currents = [point[0] for point in points]
+        if current_ua <= currents[0] or current_ua >= currents[-1]:
+            anchor, voltage = points[0] if current_ua <= currents[0] else points[-1]
+            slope = math.sqrt(2.0 / (self.kp * self.w / self.l))
+            return voltage + slope * (math.sqrt(current_ua) - math.sqrt(anchor))
+        return float(_curve(self.corner, self.key, tuple(points))(math.log(current_ua)))
 
-        if density <= densities[0] or density >= densities[-1]:
-            anchor, voltage = points[0] if density <= densities[0] else points[-1]
-            return voltage + math.sqrt(2.0 / self.kp) * (math.sqrt(density) - math.sqrt(anchor))
+    def body(self, vsb):
+        points = sorted([(0.0, 0.0)] + list(self.dvgs_vsb.items()))
+        if vsb <= 0:
+            return 0.0
+        for (low, low_shift), (high, high_shift) in zip(points, points[1:]):
+            if vsb <= high:
+                return low_shift + (vsb - low) / (high - low) * (high_shift - low_shift)
+        (low, low_shift), (high, high_shift) = points[-2], points[-1]
+        return high_shift + (vsb - high) / (high - low) * (high_shift - low_shift)
 
-        index = bisect.bisect_right(densities, density)
-        (low, low_voltage), (high, high_voltage) = points[index - 1], points[index]
-        fraction = math.log(density / low) / math.log(high / low)
-        return low_voltage + fraction * (high_voltage - low_voltage)
+
+@lru_cache(maxsize=None)
+def _curve(corner, key, points):
+    return PchipInterpolator(numpy.log([point[0] for point in points]), [point[1] for point in points])
 
 
 def _tag(value):
@@ -119,10 +138,11 @@ def read_corners(corners_file):
 
 # decks
 
-def deck(corner, device):
-    """SPICE deck that measures every length of one device type at one corner."""
+def deck(corner, device, sizes):
+    """SPICE deck that measures every unit size of one device type at one corner."""
     device = _device(device)
     model = DEVICES[device]
+    sizes = tuple(sorted(sizes))
     vdd = float(corner["vdd"])
     pfet = device == "pfet"
     source = "vdd" if pfet else "0"
@@ -130,9 +150,8 @@ def deck(corner, device):
         f"* lazcell device extraction {corner['name']} {model}",
         f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {corner["process"]}',
         f".temp {corner['temp']}",
+        f"vdd vdd 0 {vdd:g}",
     ]
-    if pfet:
-        lines.append(f"vdd vdd 0 {vdd:g}")
 
     # well or substrate bias for the body-effect diodes
     for vsb in SOURCE_BULK:
@@ -140,54 +159,47 @@ def deck(corner, device):
 
     def diode(name, current_ua, bulk, size):
         node = f"g{name}"
-        feed = f"{node} 0" if pfet else f"0 {node}"
+        feed = f"{node} 0" if pfet else f"vdd {node}"
         lines.append(f"i{name} {feed} {current_ua:g}u")
         lines.append(f"x{name} {node} {node} {source} {bulk} {model} {size}")
         return f"v(vdd) - v({node})" if pfet else f"v({node})"
 
     measures = []
-    for length in LENGTHS:
-        size = f"w={WIDTH_OVER_LENGTH * length:g} l={length:g}"
-        length_tag = _tag(length)
-
-        # diodes
-        for density in DENSITIES:
-            name = f"_{length_tag}_{_tag(density)}"
-            measures.append((f"vgs{name}", diode(name, density * WIDTH_OVER_LENGTH, source, size)))
-
-        # body effect
+    for index, (w, l) in enumerate(sizes):
+        size = f"w={w:g} l={l:g}"
+        tag = f"s{index}"
+        for current in CURRENTS:
+            name = f"_{tag}_{_tag(current)}"
+            measures.append((f"vgs{name}", diode(name, current, source, size)))
         for vsb in SOURCE_BULK:
-            name = f"b_{length_tag}_{_tag(vsb)}"
-            current = REFERENCE_DENSITY * WIDTH_OVER_LENGTH
-            measures.append((f"vgs{name}", diode(name, current, f"b_{_tag(vsb)}", size)))
+            name = f"b_{tag}_{_tag(vsb)}"
+            measures.append((f"vgs{name}", diode(name, REFERENCE_CURRENT, f"b_{_tag(vsb)}", size)))
 
         # output conductance, the gate shares the reference diode's node
-        gate = f"g_{length_tag}_{_tag(REFERENCE_DENSITY)}"
+        gate = f"g_{tag}_{_tag(REFERENCE_CURRENT)}"
         for vds in DRAIN_SOURCE:
-            name = f"_{length_tag}_{_tag(vds)}"
+            name = f"_{tag}_{_tag(vds)}"
             lines.append(f"vd{name} d{name} 0 {vdd - vds if pfet else vds:g}")
             lines.append(f"xo{name} d{name} {gate} {source} {source} {model} {size}")
             measures.append((f"id{name}", f"i(vd{name})" if pfet else f"-i(vd{name})"))
-
-        measures.append((f"cgg_{length_tag}", f"@m.x_{length_tag}_{_tag(REFERENCE_DENSITY)}.m{model}[cgg]"))
+        measures.append((f"cgg_{tag}", f"@m.x_{tag}_{_tag(REFERENCE_CURRENT)}.m{model}[cgg]"))
 
     lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
     lines += [f"let {name} = {expression}" for name, expression in measures]
     lines += [f"print {name} >> {RESULTS}" for name, _ in measures]
     lines += [".endc", ".end", ""]
-    return Run(corner["name"], device, "\n".join(lines), tuple(name for name, _ in measures))
+    return Run(corner["name"], device, "\n".join(lines), tuple(name for name, _ in measures), sizes)
 
 
-def runs(corners):
-    return [deck(corner, device) for corner in corners for device in DEVICES]
+def runs(corners, parts):
+    sizes = {}
+    for part in parts:
+        sizes.setdefault(_device(part.kind), set()).add((float(part.w), float(part.l)))
+    return [deck(corner, device, sizes[device]) for corner in corners for device in DEVICES if device in sizes]
 
 
 def deck_hash(all_runs):
-    """Hash of every deck and of this module.
-
-    The module source is hashed too, so a change to the reduction below also
-    invalidates the cache and not only a change to a deck.
-    """
+    """Hash of every deck and of this module, so a change to the reduction also invalidates the cache."""
     texts = {run.folder_name: run.text for run in all_runs}
     digest = hashlib.sha256(json.dumps(texts, sort_keys=True).encode())
     digest.update(Path(__file__).read_bytes())
@@ -255,35 +267,38 @@ def simulate(run, folder):
 
 
 def reduce(run, values):
-    """Square-law parameters of every length from one deck's measured values."""
+    """Square-law parameters and the diode table of every unit size from one deck's values."""
     records = {}
-    for length in LENGTHS:
-        length_tag = _tag(length)
-        diode = {density: values[f"vgs_{length_tag}_{_tag(density)}"] for density in DENSITIES}
+    for index, (w, l) in enumerate(run.sizes):
+        tag = f"s{index}"
+        where = f"{run.folder_name} W = {w:g} L = {l:g}"
+        diode = {current: values[f"vgs_{tag}_{_tag(current)}"] for current in CURRENTS}
+        voltages = [diode[current] for current in CURRENTS]
+        if any(high <= low for low, high in zip(voltages, voltages[1:])):
+            raise DeviceError(f"{where}: diode voltage does not rise with current")
 
-        low, high = FIT_DENSITIES
+        low, high = FIT_CURRENTS
         slope = (math.sqrt(high) - math.sqrt(low)) / (diode[high] - diode[low])
-        if not slope > 0:
-            raise DeviceError(f"{run.folder_name} L = {length:g}: diode voltage does not rise with current")
-        kp = 2.0 * slope ** 2
+        kp = 2.0 * slope ** 2 / (w / l)
         vth = diode[low] - math.sqrt(low) / slope
 
-        reference = diode[REFERENCE_DENSITY]
-        shift = {vsb: values[f"vgsb_{length_tag}_{_tag(vsb)}"] - reference for vsb in SOURCE_BULK}
+        reference = values[f"vgs_{tag}_{_tag(REFERENCE_CURRENT)}"]
+        shift = {vsb: values[f"vgsb_{tag}_{_tag(vsb)}"] - reference for vsb in SOURCE_BULK}
 
-        first, last = (values[f"id_{length_tag}_{_tag(vds)}"] for vds in DRAIN_SOURCE)
+        first, last = (values[f"id_{tag}_{_tag(vds)}"] for vds in DRAIN_SOURCE)
         if first <= 0 or last <= 0:
-            raise DeviceError(f"{run.folder_name} L = {length:g}: drain current is not positive")
+            raise DeviceError(f"{where}: drain current is not positive")
         span = DRAIN_SOURCE[1] - DRAIN_SOURCE[0]
         modulation = (last - first) / span / (0.5 * (first + last))
 
-        area = WIDTH_OVER_LENGTH * length * length
-        records[_key(length)] = {
+        records[size_key(run.device, w, l)] = {
+            "w": w,
+            "l": l,
             "vth": vth,
             "kp": kp,
             "lambda": modulation,
-            "cgg_per_um2": values[f"cgg_{length_tag}"] * 1e15 / area,
-            "vgs_per_square": {_key(density): voltage for density, voltage in diode.items()},
+            "cgg_per_um2": values[f"cgg_{tag}"] * 1e15 / (w * l),
+            "vgs": {_key(current): voltage for current, voltage in diode.items()},
             "dvgs_vsb": {_key(vsb): value for vsb, value in shift.items()},
         }
     return records
@@ -310,44 +325,41 @@ def _check_map(where, mapping, expected):
 
 
 def validate(document, source="table"):
-    """Checked table {corner: {device: {length: record}}} with numeric keys."""
+    """Checked table {corner: {size key: record}} with numeric keys."""
     if not isinstance(document, dict):
         raise DeviceError(f"{source} is not a JSON object")
-    for key in ("deck_hash", "corners", "table"):
+    for key in ("deck_hash", "corners", "sizes", "table"):
         if key not in document:
             raise DeviceError(f"{source} has no {key}")
-    corners, table = document["corners"], document["table"]
+    corners, sizes, table = document["corners"], document["sizes"], document["table"]
     if not isinstance(corners, list) or not corners or not all(isinstance(name, str) for name in corners):
         raise DeviceError(f"{source}: corners is not a list of names")
+    if not isinstance(sizes, list) or not sizes or not all(isinstance(name, str) for name in sizes):
+        raise DeviceError(f"{source}: sizes is not a list of names")
     if not isinstance(table, dict):
         raise DeviceError(f"{source}: table is not an object")
 
     checked = {}
     for corner in corners:
-        if corner not in table:
+        if not isinstance(table.get(corner), dict):
             raise DeviceError(f"{source} has no corner {corner}")
         checked[corner] = {}
-        for device in DEVICES:
-            if not isinstance(table[corner], dict) or device not in table[corner]:
-                raise DeviceError(f"{source} has no {device} at {corner}")
-            checked[corner][device] = {}
-            lengths = table[corner][device]
-            for length in LENGTHS:
-                where = f"{source} {corner} {device} L = {_key(length)}"
-                record = lengths.get(_key(length)) if isinstance(lengths, dict) else None
-                if not isinstance(record, dict):
-                    raise DeviceError(f"{where} is missing")
-                for key in KEYS:
-                    if key not in record:
-                        raise DeviceError(f"{where} has no {key}")
-                entry = {}
-                for key in ("vth", "kp", "lambda", "cgg_per_um2"):
-                    if not _number(record[key]):
-                        raise DeviceError(f"{where}: {key} is not a number: {record[key]!r}")
-                    entry[key] = float(record[key])
-                for key, points in (("vgs_per_square", DENSITIES), ("dvgs_vsb", SOURCE_BULK)):
-                    entry[key] = _check_map(f"{where} {key}", record[key], points)
-                checked[corner][device][float(length)] = entry
+        for key in sizes:
+            where = f"{source} {corner} {key}"
+            record = table[corner].get(key)
+            if not isinstance(record, dict):
+                raise DeviceError(f"{where} is missing")
+            for name in ("w", "l") + KEYS:
+                if name not in record:
+                    raise DeviceError(f"{where} has no {name}")
+            entry = {}
+            for name in ("w", "l", "vth", "kp", "lambda", "cgg_per_um2"):
+                if not _number(record[name]):
+                    raise DeviceError(f"{where}: {name} is not a number: {record[name]!r}")
+                entry[name] = float(record[name])
+            entry["vgs"] = _check_map(f"{where} vgs", record["vgs"], CURRENTS)
+            entry["dvgs_vsb"] = _check_map(f"{where} dvgs_vsb", record["dvgs_vsb"], SOURCE_BULK)
+            checked[corner][key] = entry
     return checked
 
 
@@ -370,10 +382,10 @@ def _cached_hash(path):
         return None
 
 
-def extract(corners_file="signoff/multiplier.limits.toml", build="build"):
-    """Device table for every corner, from the cache when its decks are unchanged."""
+def extract(parts, corners_file="signoff/multiplier.limits.toml", build="build"):
+    """Device table of every unit size among parts at every corner, from the cache when its decks are unchanged."""
     corners = read_corners(corners_file)
-    all_runs = runs(corners)
+    all_runs = runs(corners, parts)
     digest = deck_hash(all_runs)
     root = Path(build) / "analysis"
     cache = root / "devices.json"
@@ -390,29 +402,35 @@ def extract(corners_file="signoff/multiplier.limits.toml", build="build"):
         except DeviceError as error:
             problems.append(str(error))
             continue
-        table.setdefault(run.corner, {})[run.device] = records
+        table.setdefault(run.corner, {}).update(records)
     if problems:
         raise DeviceError("device extraction failed:\n" + "\n".join(problems))
 
     document = {
         "deck_hash": digest,
-        "width_over_length": WIDTH_OVER_LENGTH,
         "corners": [corner["name"] for corner in corners],
+        "sizes": sorted({size_key(run.device, w, l) for run in all_runs for w, l in run.sizes}),
         "table": table,
     }
     checked = validate(document, str(cache))
+    root.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(document, indent=1) + "\n")
     return checked
 
 
-def at(table, corner, device, length):
-    device = _device(device)
+def at(table, corner, part):
+    """The unit record of a device (or of a (kind, w, l) triple) at one corner."""
+    if isinstance(part, tuple):
+        kind, w, l = part
+    else:
+        kind, w, l = part.kind, part.w, part.l
+    key = size_key(kind, w, l)
     try:
-        record = table[corner][device][float(length)]
+        record = table[corner][key]
     except KeyError:
-        raise DeviceError(f"no {device} at {corner} with L = {length:g} um") from None
-    return Transistor(corner, device, float(length), record["vth"], record["kp"], record["lambda"],
-                      record["cgg_per_um2"], dict(record["vgs_per_square"]), dict(record["dvgs_vsb"]))
+        raise DeviceError(f"no {key} at {corner}") from None
+    return Transistor(corner, key, record["w"], record["l"], record["vth"], record["kp"], record["lambda"],
+                      record["cgg_per_um2"], dict(record["vgs"]), dict(record["dvgs_vsb"]))
 
 
 def mismatch_sigma_mv(device, w, l):

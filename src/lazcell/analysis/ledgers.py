@@ -1,29 +1,42 @@
+import cmath
 import math
 from dataclasses import dataclass, field
 
+import numpy
+from scipy.optimize import brentq
+
 from . import design
-from .design import IB, OUTPUT_STANDING, PIN_STANDING, device
+from .design import IB, IB_LOOP, RESTORE, SCALE, STANDING, UNIT
 from .devices import at, mismatch_sigma_mv
 
 # ledger targets
 HEADROOM_MARGIN_V = 0.05
 INVERSION_MIN = 4.0
+LAW_NONLINEARITY_MAX_PCT = 1.0
+GAIN_RANGE = (0.94, 1.06)
+FEEDTHROUGH_NONLINEARITY_MAX_PCT = 1.0
 OFFSET_SIGMA_MAX_UA = 0.11
 POLE_MIN_MHZ = 100.0
+PHASE_MARGIN_MIN_DEG = 60.0
+DELAY_MAX_NS = 0.3
 SUPPLY_MAX_UA = 135.0
 SHIFT_NONLINEARITY_MAX_PCT = 1.0
 AREA_MAX_UM2 = 2500.0
 AREA_STRETCH_UM2 = 1500.0
 FULL_SCALE_UA = 2.5
-EDGE_INPUT_UA = 2 * design.INPUT_RANGE
+EDGE_INPUT_UA = 2 * design.INPUT_RANGE * SCALE
 
-# slope factor, and drain capacitance per um of width, used where the table has no figure
+# slope factor, bulk-charge factor, drain capacitance per um of width, and the share of a box that devices fill
 SLOPE = 1.3
+BULK_CHARGE = 1.2
 DRAIN_FF_PER_UM = 1.0
 BOLTZMANN_OVER_Q = 8.617e-5
+BOX_FILL = 0.65
 
 OFFSET_CORNERS = ("ff_m40", "ss_m40")
 POLE_CORNERS = ("ss_125", "sf_125")
+GAIN_TEMPERATURES = (-40.0, 125.0)
+AC_BIAS = (0.0, design.INPUT_RANGE)
 
 
 class LedgerError(ValueError):
@@ -47,48 +60,60 @@ def thermal_voltage(temp_c):
 
 
 class Corner:
-    """Square-law view of one corner, read from the extracted device table."""
+    """Device view of one corner, read from the extracted table of unit devices."""
 
-    def __init__(self, table, name, temp_c, vdd):
+    def __init__(self, table, name, temp_c, vdd, devices=None):
         self.table = table
         self.name = name
         self.temp = temp_c
         self.vdd = vdd
         self.ut = thermal_voltage(temp_c)
+        self.devices = devices or design.DEVICES
+        self._parts = {part.name: part for part in self.devices}
+        self._records = {}
+
+    def has(self, name):
+        return name in self._parts
+
+    def part(self, name):
+        try:
+            return self._parts[name]
+        except KeyError:
+            raise LedgerError(f"no device {name}") from None
 
     def record(self, part):
-        return at(self.table, self.name, part.kind, part.l)
+        key = (part.kind, part.w, part.l)
+        if key not in self._records:
+            self._records[key] = at(self.table, self.name, part)
+        return self._records[key]
 
-    def vgs(self, part, current, vsb=0.0):
+    def vgs(self, part, current, vsb=0.0, vds=None):
+        """Gate-source voltage at a current; with vds, the drain's pull on the current is taken out."""
         if current <= 0:
             raise LedgerError(f"{part.name} has no current ({current:g} uA) at {self.name}")
         record = self.record(part)
-        return record.vgs(current, part.width, part.l) + self.body(record, vsb)
-
-    def body(self, record, vsb):
-        points = sorted([(0.0, 0.0)] + [(float(key), value) for key, value in record.dvgs_vsb.items()])
-        if vsb <= 0:
-            return 0.0
-        for (low, low_shift), (high, high_shift) in zip(points, points[1:]):
-            if vsb <= high:
-                return low_shift + (vsb - low) / (high - low) * (high_shift - low_shift)
-        (low, low_shift), (high, high_shift) = points[-2], points[-1]
-        return high_shift + (vsb - high) / (high - low) * (high_shift - low_shift)
+        per_unit = current / part.units
+        if vds is not None:
+            diode = record.vgs(per_unit)
+            per_unit /= 1 + record.lambda_ * (vds - diode)
+        return record.vgs(per_unit) + record.body(vsb)
 
     def vth(self, part, vsb=0.0):
         record = self.record(part)
-        return record.vth + self.body(record, vsb)
+        return record.vth + record.body(vsb)
 
     def overdrive(self, part, current, vsb=0.0):
         return self.vgs(part, current, vsb) - self.vth(part, vsb)
 
-    def gm_over_id(self, part, current, vsb=0.0):
-        """Smooth strong-to-weak inversion estimate, 2/(Vov + 2 n UT), in 1/V."""
-        overdrive = max(self.overdrive(part, current, vsb), 0.0)
-        return 2.0 / (overdrive + 2 * SLOPE * self.ut)
+    def vdsat(self, part, current, vsb=0.0):
+        """Saturation voltage: the overdrive over the bulk-charge factor, and three thermal voltages below that."""
+        return max(self.overdrive(part, current, vsb) / BULK_CHARGE, 3 * self.ut)
 
-    def gm(self, part, current, vsb=0.0):
-        return self.gm_over_id(part, current, vsb) * current * 1e-6
+    def gm(self, part, current):
+        """Transconductance in S from the slope of the measured diode curve."""
+        step = 0.02 * current
+        slope = (self.vgs(part, current + step) - self.vgs(part, current - step)) / (2 * step * 1e-6)
+        return 1.0 / slope
 
     def inversion(self, part, current):
         record = self.record(part)
@@ -101,74 +126,246 @@ class Corner:
     def drain_ff(self, part):
         return DRAIN_FF_PER_UM * part.width
 
-    def copy_sigma(self, part, current, paired=True):
-        """Relative sigma of one copy; paired adds the diode's own deviation."""
-        sigma_v = mismatch_sigma_mv(part.kind, part.width, part.l) * 1e-3
-        factor = math.sqrt(2) if paired else 1.0
-        return self.gm_over_id(part, current) * sigma_v * factor
-
-    def level(self):
-        """Voltage of the triode level under the replica, which carries 1.25 IB."""
-        part = device(design.LEVEL)
-        record = self.record(part)
-        drive = self.vdd - record.vth
-        beta = record.kp * part.width / part.l
-        current = 1.25 * IB
-        # I = beta (drive v - v^2/2), smaller root
-        disc = drive * drive - 2 * current / beta
-        if disc <= 0:
-            raise LedgerError(f"the level device leaves triode at {self.name}")
-        return drive - math.sqrt(disc)
+    def lambda_(self, part):
+        return self.record(part).lambda_
 
 
 def corners(limits):
     return [(entry["name"], float(entry["temp"]), float(entry["vdd"])) for entry in limits["corner"]]
 
 
-# node voltages of one squarer
+def process_of(name):
+    return name.split("_")[0]
 
-def nodes(corner, iin):
-    loop = design.loop_currents(iin)
-    m1, m2, m3, m4 = device("m1"), device("m2a"), device("m3a"), device("m4a")
-    x1 = corner.level()
-    g = x1 + corner.vgs(device("mg"), IB, x1)
-    h = x1 + corner.vgs(m4, loop["m4"], x1)
-    x2 = h - corner.vgs(m2, IB, 0.0)
+
+# currents of every device at a grid point
+
+def currents(ix, iy, io=None):
+    """Ideal current of every device, in uA; io replaces the ideal squarer outputs where given."""
+    inputs = design.squarer_inputs(ix, iy)
+    result = {}
+    for tag in "ab":
+        loop = design.loop_currents(inputs[tag])
+        if io is not None:
+            loop["m3"] += io[tag] - loop["io"]
+            loop["m4"] += io[tag] - loop["io"]
+            loop["closure"] += io[tag] - loop["io"]
+        for name in ("m1", "m2", "m3", "m4"):
+            result[f"{name}{tag}"] = loop[name]
+        result[f"m5{tag}"] = loop["m1"] + loop["m4"]
+        result[f"m6{tag}"] = loop["m2"] + loop["m3"]
+        result[f"closure{tag}"] = loop["closure"]
+    for pin, current in (("x", ix), ("y", iy)):
+        pull, push = design.class_ab(current)
+        result[f"pull{pin}"] = pull
+        result[f"push{pin}"] = push
+    return result
+
+
+# node voltages
+
+def above(corner, gate, part, current):
+    """Source of a pfet whose gate is held, with its well at vdd."""
+    source = gate + corner.vgs(part, current)
     for _ in range(4):
-        x2 = h - corner.vgs(m2, IB, max(x2, 0.0))
-    # the shared feedback device sinks m1 and both m4, taken here at this squarer's current
-    d1 = corner.vgs(device("m5"), IB + 2 * loop["m4"])
-    d2 = corner.vgs(device("m6a"), loop["m6"])
-    d3 = corner.vdd - corner.vgs(device("mda"), loop["md"])
-    return {"x1": x1, "g": g, "h": h, "x2": x2, "d1": d1, "d2": d2, "d3": d3, "loop": loop,
-            "m1": m1, "m2": m2, "m3": m3, "m4": m4}
+        source = gate + corner.vgs(part, current, max(corner.vdd - source, 0.0))
+    return source
 
 
-def headroom(corner):
-    """Saturation margin of every stack at the two edges of the grid and at zero input."""
-    rows = []
-    for iin in (-EDGE_INPUT_UA, 0.0, EDGE_INPUT_UA):
-        node = nodes(corner, iin)
-        loop = node["loop"]
-        x1, x2, g, h, d1, d2, d3 = (node[key] for key in ("x1", "x2", "g", "h", "d1", "d2", "d3"))
-        m1, m2, m3 = node["m1"], node["m2"], node["m3"]
-        pfet = device("p2a")
-        margins = {
-            "m1 (follower)": (d1 - x1) - (g - x1 - corner.vth(m1, x1)),
-            "m2 (follower)": (d2 - x2) - (h - x2 - corner.vth(m2, max(x2, 0))),
-            "m3 (down device)": (d3 - x2) - (g - x2 - corner.vth(m3, max(x2, 0))),
-            "m5 (feedback)": x1 - (d1 - corner.vth(device("m5"))),
-            "m6 (feedback)": x2 - (d2 - corner.vth(device("m6a"))),
-            "p1, p2 (drain feeds)": corner.vdd - max(d1, d2) - corner.overdrive(pfet, IB),
-            "feed and copy into h": corner.vdd - h - max(corner.overdrive(pfet, IB),
-                                                         corner.overdrive(device("mca"), loop["md"])),
-            "feed into d3": corner.vdd - d3 - corner.overdrive(pfet, IB),
-            "ib pin (replica)": corner.vdd - g - 0.3,
-        }
-        for stack, margin in margins.items():
-            rows.append([corner.name, f"{iin:+g}", stack, margin])
-    return rows
+def below(corner, gate, part, current):
+    """Source of an nfet whose gate is held, over the substrate at vss."""
+    source = gate - corner.vgs(part, current)
+    for _ in range(4):
+        source = gate - corner.vgs(part, current, max(source, 0.0))
+    return source
 
+
+def levels(corner, ix, iy, io=None):
+    """Node voltages of the block at a grid point from the diode table, one branch at a time."""
+    part = corner.part
+    flow = currents(ix, iy, io)
+    vdd = corner.vdd
+    v = {"vdd": vdd, "vss": 0.0, "out": vdd / 2}
+
+    # bias
+    v["ib"] = corner.vgs(part("mr"), IB)
+    v["pr"] = vdd - corner.vgs(part("mrp"), UNIT)
+    v["g"] = corner.vgs(part("mg"), 2 * UNIT)
+    v["rl"] = corner.vgs(part("mrl"), UNIT)
+    for node, diode, pfet in (("vcp", "mvcp", True), ("vcn", "mvcn", False), ("vci", "mci", False),
+                              ("vcq", "mvcq", True), ("vbp", "mbp", True), ("vck", "mvck", True)):
+        drop = corner.vgs(part(diode), UNIT)
+        v[node] = vdd - drop if pfet else drop
+    v["ypr"] = above(corner, v["vcp"], part("kpr"), UNIT)
+
+    # squarers
+    for tag in "ab":
+        i1, i2, i3, i4 = (flow[f"m{k}{tag}"] for k in range(1, 5))
+        m1, m2 = part(f"m1{tag}"), part(f"m2{tag}")
+        x1 = v["g"] - corner.vgs(m1, i1)
+        for _ in range(6):
+            x1 = v["g"] - corner.vgs(m1, i1, max(x1, 0.0))
+        h = x1 + corner.vgs(part(f"m4{tag}"), i4, max(x1, 0.0))
+        x2 = h - corner.vgs(m2, i2)
+        for _ in range(6):
+            x2 = h - corner.vgs(m2, i2, max(x2, 0.0))
+        s1 = corner.vgs(part(f"m5{tag}"), flow[f"m5{tag}"])
+        s2 = corner.vgs(part(f"m6{tag}"), flow[f"m6{tag}"])
+        d1 = s1 + corner.vgs(part(f"m7{tag}"), design.SHIFT_BIAS, s1)
+        d2 = s2 + corner.vgs(part(f"m8{tag}"), design.SHIFT_BIAS, s2)
+        d3 = vdd - corner.vgs(part(f"md{tag}"), flow[f"closure{tag}"])
+        feed = above(corner, v["vcp"], part(f"kfh{tag}"), IB_LOOP - STANDING)
+        v.update({f"x1{tag}": x1, f"x2{tag}": x2, f"h{tag}": h, f"s1{tag}": s1, f"s2{tag}": s2,
+                  f"d1{tag}": d1, f"d2{tag}": d2, f"d3{tag}": d3,
+                  f"yfh{tag}": feed, f"yfd{tag}": feed})
+
+    # output paths
+    closure_a, closure_b = flow["closurea"], flow["closureb"]
+    v["yoa"] = above(corner, v["vck"], part("koa"), RESTORE * closure_a)
+    if corner.has("kob"):
+        v["yob"] = above(corner, v["vck"], part("kob"), closure_b)
+    v["ni"] = corner.vgs(part("ni"), closure_b)
+    v["zi"] = below(corner, v["vcn"], part("kni"), closure_b)
+    v["zo"] = below(corner, v["vcn"], part("kno"), RESTORE * closure_b)
+
+    # input stages
+    for pin in "xy":
+        pull, push = flow[f"pull{pin}"], flow[f"push{pin}"]
+        bias = design.FVF_BIAS
+        node = lambda name: f"{name}{pin}"
+        v[f"i{pin}"] = corner.vgs(part(node("nd")), pull)
+        v[node("zd")] = below(corner, v["vci"], part(node("kd")), pull)
+        v[node("rb")] = corner.vgs(part(node("rb")), UNIT)
+        v[node("vb")] = v[node("rb")] + corner.vgs(part(node("rt")), UNIT, v[node("rb")])
+        v[node("q")] = above(corner, v["vbp"], part(node("pw")), bias)
+        v[node("rp")] = vdd - corner.vgs(part(node("pf")), push + bias)
+        v[node("yq")] = above(corner, v["vcq"], part(node("kq")), push + bias)
+        v[node("pn")] = vdd - corner.vgs(part(node("mpn")), pull / 2)
+        v[node("ypn")] = above(corner, v["vcq"], part(node("kpn")), pull / 2)
+        v[node("np")] = corner.vgs(part(node("mnp")), push / 2)
+        v[node("znp")] = below(corner, v["vci"], part(node("knp")), push / 2)
+        v[node("ypi")] = above(corner, v["vcq"], part(node("kpi")), (push + bias) / 2)
+        v[node("zdi")] = below(corner, v["vci"], part(node("kdi")), pull / 2)
+    return v, flow
+
+
+# headroom
+
+def headroom(corner, ix, iy):
+    """Saturation margin of every device that must stay saturated, at one grid point."""
+    v, flow = levels(corner, ix, iy)
+    part = corner.part
+    vdd = v["vdd"]
+    margins = {}
+
+    def nfet(name, vds, current, vsb=0.0):
+        margins[name] = vds - corner.vdsat(part(name), current, vsb)
+
+    def pfet(name, vsd, current):
+        margins[name] = vsd - corner.vdsat(part(name), current)
+
+    nfet("mrc", v["pr"], UNIT)
+    pfet("mrp", vdd - v["ypr"], UNIT)
+    pfet("kpr", v["ypr"] - v["pr"], UNIT)
+    pfet("pg", vdd - v["g"], 2 * UNIT)
+    nfet("ncp", v["vcp"], UNIT)
+    pfet("pcn", vdd - v["vcn"], UNIT)
+    pfet("pci", vdd - v["vci"], UNIT)
+    for name, node in (("ncq", "vcq"), ("nbp", "vbp"), ("nck", "vck")):
+        nfet(name, v[node], UNIT)
+
+    for tag in "ab":
+        x1, x2, h = v[f"x1{tag}"], v[f"x2{tag}"], v[f"h{tag}"]
+        d1, d2, d3 = v[f"d1{tag}"], v[f"d2{tag}"], v[f"d3{tag}"]
+        s1, s2 = v[f"s1{tag}"], v[f"s2{tag}"]
+        nfet(f"m1{tag}", d1 - x1, flow[f"m1{tag}"], x1)
+        nfet(f"m2{tag}", d2 - x2, flow[f"m2{tag}"], x2)
+        nfet(f"m3{tag}", d3 - x2, flow[f"m3{tag}"], x2)
+        nfet(f"m5{tag}", x1, flow[f"m5{tag}"])
+        nfet(f"m6{tag}", x2, flow[f"m6{tag}"])
+        nfet(f"m7{tag}", vdd - s1, design.SHIFT_BIAS, s1)
+        nfet(f"m8{tag}", vdd - s2, design.SHIFT_BIAS, s2)
+        nfet(f"n7{tag}", s1, design.SHIFT_BIAS)
+        nfet(f"n8{tag}", s2, design.SHIFT_BIAS)
+        pfet(f"pf1{tag}", vdd - d1, flow[f"m1{tag}"])
+        pfet(f"pf2{tag}", vdd - d2, flow[f"m2{tag}"])
+        pfet(f"pfh{tag}", vdd - v[f"yfh{tag}"], IB_LOOP - STANDING)
+        pfet(f"kfh{tag}", v[f"yfh{tag}"] - h, IB_LOOP - STANDING)
+        pfet(f"pfd{tag}", vdd - v[f"yfd{tag}"], IB_LOOP - STANDING)
+        pfet(f"kfd{tag}", v[f"yfd{tag}"] - d3, IB_LOOP - STANDING)
+        pfet(f"mc{tag}", vdd - h, flow[f"closure{tag}"])
+
+    closure_a, closure_b = flow["closurea"], flow["closureb"]
+    pfet("moa", vdd - v["yoa"], RESTORE * closure_a)
+    pfet("koa", v["yoa"] - v["out"], RESTORE * closure_a)
+    if corner.has("kob"):
+        pfet("mob", vdd - v["yob"], closure_b)
+        pfet("kob", v["yob"] - v["ni"], closure_b)
+    else:
+        pfet("mob", vdd - v["ni"], closure_b)
+    nfet("kni", v["ni"] - v["zi"], closure_b, v["zi"])
+    nfet("ni", v["zi"], closure_b)
+    nfet("nic", v["zo"], RESTORE * closure_b)
+    nfet("kno", v["out"] - v["zo"], RESTORE * closure_b, v["zo"])
+
+    for pin in "xy":
+        pull, push = flow[f"pull{pin}"], flow[f"push{pin}"]
+        bias = design.FVF_BIAS
+        node = lambda name: v[f"{name}{pin}"]
+        pin_voltage = v[f"i{pin}"]
+        nfet(f"kd{pin}", pin_voltage - node("zd"), pull, node("zd"))
+        nfet(f"nd{pin}", node("zd"), pull)
+        nfet(f"nu{pin}", node("q") - pin_voltage, push, pin_voltage)
+        pfet(f"pq{pin}", vdd - node("vb"), UNIT)
+        pfet(f"pf{pin}", vdd - node("yq"), push + bias)
+        pfet(f"kq{pin}", node("yq") - node("q"), push + bias)
+        pfet(f"pw{pin}", node("q") - node("rp"), bias)
+        nfet(f"nw{pin}", node("rp"), bias)
+        nfet(f"ndi{pin}", node("zdi"), pull / 2)
+        nfet(f"kdi{pin}", node("pn") - node("zdi"), pull / 2, node("zdi"))
+        pfet(f"mpn{pin}", vdd - node("ypn"), pull / 2)
+        pfet(f"kpn{pin}", node("ypn") - node("pn"), pull / 2)
+        pfet(f"pfi{pin}", vdd - node("ypi"), (push + bias) / 2)
+        pfet(f"kpi{pin}", node("ypi") - node("np"), (push + bias) / 2)
+        nfet(f"nwi{pin}", node("np"), bias / 2)
+        nfet(f"knp{pin}", node("np") - node("znp"), push / 2, node("znp"))
+        nfet(f"mnp{pin}", node("znp"), push / 2)
+        for index, target in enumerate(design.INJECTIONS[pin]["minus"]):
+            nfet(f"ndc{pin}{index}", node("zdi"), pull / 2)
+            nfet(f"kdc{pin}{index}", v[target] - node("zdi"), pull / 2, node("zdi"))
+            pfet(f"pfc{pin}{index}", vdd - node("ypi"), (push + bias) / 2)
+            pfet(f"kfc{pin}{index}", node("ypi") - v[target], (push + bias) / 2)
+            nfet(f"nwc{pin}{index}", v[target], bias / 2)
+        for index, target in enumerate(design.INJECTIONS[pin]["plus"]):
+            pfet(f"mpc{pin}{index}", vdd - node("ypn"), pull / 2)
+            pfet(f"kpc{pin}{index}", node("ypn") - v[target], pull / 2)
+            nfet(f"mnc{pin}{index}", node("znp"), push / 2)
+            nfet(f"knc{pin}{index}", v[target] - node("znp"), push / 2, node("znp"))
+    return margins
+
+
+HEADROOM_POINTS = [(0.0, 0.0), (5.0, 5.0), (-5.0, -5.0), (5.0, -5.0), (-5.0, 5.0), (5.0, 0.0), (-5.0, 0.0)]
+
+
+def headroom_ledger(all_corners):
+    ledger = Ledger("headroom", f"every saturation margin at least {HEADROOM_MARGIN_V * 1000:g} mV over the "
+                    "grid's edge and at zero input", ["corner", "Ix, Iy (uA)", "device", "margin (V)"])
+    for corner in all_corners:
+        worst = {}
+        for point in HEADROOM_POINTS:
+            for name, margin in headroom(corner, *point).items():
+                if name not in worst or margin < worst[name][1]:
+                    worst[name] = (point, margin)
+        for name, (point, margin) in sorted(worst.items(), key=lambda item: item[1][1])[:4]:
+            ledger.rows.append([corner.name, f"{point[0]:+g}, {point[1]:+g}", name, margin])
+    ledger.notes.append("each corner lists its four smallest margins; the saturation voltage is the overdrive "
+                        f"from the diode table over a bulk-charge factor of {BULK_CHARGE:g}, and three thermal "
+                        "voltages where that is smaller. Against the compact model's own saturation voltage this "
+                        "is within 0.03 V for L of 1 um and more, and up to 0.08 V high at L = 0.5 um")
+    return judge(ledger, 3, HEADROOM_MARGIN_V, where=(0, 1, 2))
+
+
+# judging
 
 def pick_worst(rows, column, largest=False):
     """Row holding the least (or greatest) value of a column; ties keep the first row."""
@@ -189,8 +386,6 @@ def judge(ledger, column, limit, largest=False, inclusive=True, where=(0,)):
     """Fill worst, where and verdict; a missing or NaN value fails the ledger."""
     row = pick_worst(ledger.rows, column, largest)
     value = row[column]
-    if not isinstance(value, (int, float)) or math.isnan(value):
-        raise LedgerError(f"{ledger.name}: unjudgeable value {value!r}")
     ledger.worst = value
     ledger.worst_where = ", ".join(f"{ledger.columns[index]} {row[index]:g}" if isinstance(row[index], float)
                                    else str(row[index]) for index in where)
@@ -201,22 +396,32 @@ def judge(ledger, column, limit, largest=False, inclusive=True, where=(0,)):
     return ledger
 
 
-def headroom_ledger(all_corners):
-    ledger = Ledger("headroom", f"every saturation margin at least {HEADROOM_MARGIN_V * 1000:g} mV",
-                    ["corner", "Iin (uA)", "stack", "margin (V)"])
-    for corner in all_corners:
-        ledger.rows += headroom(corner)
-    return judge(ledger, 3, HEADROOM_MARGIN_V, where=(0, 1, 2))
+def judge_range(ledger, column, low, high, where=(0,)):
+    """Both ends of a two-sided target; the worst row is the one farthest outside, or nearest an end."""
+    for row in ledger.rows:
+        value = row[column]
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise LedgerError(f"unjudgeable value {value!r} in row {row}")
+    if not ledger.rows:
+        raise LedgerError("no rows to judge")
+    worst = min(ledger.rows, key=lambda row: min(row[column] - low, high - row[column]))
+    ledger.worst = worst[column]
+    ledger.worst_where = ", ".join(str(worst[index]) if not isinstance(worst[index], float)
+                                   else f"{ledger.columns[index]} {worst[index]:g}" for index in where)
+    ledger.passed = all(low <= row[column] <= high for row in ledger.rows)
+    return ledger
 
+
+# inversion and body effect
 
 def inversion_ledger(all_corners):
-    ledger = Ledger("inversion", f"inversion coefficient of every loop device at least {INVERSION_MIN:g} "
-                    "at its smallest current, 2.5 uA", ["corner", "device", "current (uA)", "IC"])
     smallest = design.loop_currents(EDGE_INPUT_UA)["m3"]
+    ledger = Ledger("inversion", f"inversion coefficient of every loop device at least {INVERSION_MIN:g} "
+                    f"at its smallest current, {smallest:g} uA", ["corner", "device", "current (uA)", "IC"])
     for corner in all_corners:
-        for name in ("m1", "m2a", "m3a", "m4a"):
-            part = device(name)
-            current = IB if name in ("m1", "m2a") else smallest
+        for name in ("m1a", "m2a", "m3a", "m4a"):
+            part = corner.part(name)
+            current = design.loop_currents(0.0)["m1"] if name in ("m1a", "m2a") else smallest
             ledger.rows.append([corner.name, name, current, corner.inversion(part, current)])
     return judge(ledger, 3, INVERSION_MIN, where=(0, 1))
 
@@ -226,41 +431,226 @@ def body_ledger(all_corners):
                     ["corner", "Iin (uA)", "VSB m1 = m4 (V)", "VSB m2 = m3 (V)", "residual (mV)"])
     for corner in all_corners:
         for iin in (-EDGE_INPUT_UA, 0.0, EDGE_INPUT_UA):
-            node = nodes(corner, iin)
-            x1, x2 = node["x1"], max(node["x2"], 0.0)
-            residual = (corner.vth(node["m1"], x1) + corner.vth(node["m2"], x2)
-                        - corner.vth(node["m3"], x2) - corner.vth(node["m4"], x1))
+            v, _ = levels(corner, iin / SCALE, 0.0)
+            x1, x2 = max(v["x1a"], 0.0), max(v["x2a"], 0.0)
+            part = corner.part
+            residual = (corner.vth(part("m1a"), x1) + corner.vth(part("m2a"), x2)
+                        - corner.vth(part("m3a"), x2) - corner.vth(part("m4a"), x1))
             ledger.rows.append([corner.name, f"{iin:+g}", x1, x2, abs(residual) * 1000])
-    judge(ledger, 4, 0.001, largest=True, where=(0, 1))
+    return judge(ledger, 4, 0.001, largest=True, where=(0, 1))
+
+
+# the squarer law and the block's transfer
+
+def squarer_output(corner, tag, iin, v=None):
+    """IO of one squarer from the loop VGS1 + VGS2 = VGS3 + VGS4 on the diode table of the loop unit.
+
+    With the node levels v, each follower's feed carries the ratio error of the reference chain,
+    which moves the loop's IB.
+    """
+    part = corner.part
+    m1, m2, m3, m4 = (part(f"m{k}{tag}") for k in range(1, 5))
+    half = design.loop_currents(0.0)["m1"]
+    feeds = [half, half] if v is None else [half * follower_feed_ratio(corner, v, tag, name) for name in ("pf1", "pf2")]
+    left = corner.vgs(m1, feeds[0]) + corner.vgs(m2, feeds[1])
+    bias = IB_LOOP * sum(feeds) / (2 * half)
+
+    def mismatch(io):
+        return corner.vgs(m3, bias + io - iin) + corner.vgs(m4, bias + io + iin) - left
+
+    low = max(abs(iin) - bias, -bias) + 1e-6
+    return brentq(mismatch, low, 4 * IB_LOOP) + bias - IB_LOOP
+
+
+def follower_feed_ratio(corner, v, tag, name):
+    """Ratio of a follower's feed to its nominal current, through the reference chain's drain voltages."""
+    part = corner.part
+    chain = 1 + corner.lambda_(part("mrc")) * (v["pr"] - v["ib"])
+    node = "d1" if name == "pf1" else "d2"
+    feed = 1 + corner.lambda_(part(f"{name}{tag}")) * ((v["vdd"] - v[f"{node}{tag}"]) - (v["vdd"] - v["ypr"]))
+    return chain * feed
+
+
+def closure_ratios(corner, v, flow):
+    """Copy ratios of the closure mirrors against their diodes, from lambda and the drain voltages."""
+    part = corner.part
+    vdd = v["vdd"]
+    ratios = {}
+    for tag in "ab":
+        diode = vdd - v[f"d3{tag}"]
+        md = part(f"md{tag}")
+        ratios[f"mc{tag}"] = 1 + corner.lambda_(md) * ((vdd - v[f"h{tag}"]) - diode)
+    ratios["moa"] = 1 + corner.lambda_(part("moa")) * ((vdd - v["yoa"]) - (vdd - v["d3a"]))
+    drain_b = v["yob"] if corner.has("kob") else v["ni"]
+    ratios["mob"] = 1 + corner.lambda_(part("mob")) * ((vdd - drain_b) - (vdd - v["d3b"]))
+    ratios["nic"] = 1 + corner.lambda_(part("nic")) * (v["zo"] - v["zi"])
+    return ratios
+
+
+def feed_error(corner, v, tag):
+    """Systematic Iin error of one squarer from the feeds of h and d3, in uA (lambda, both cascoded)."""
+    part = corner.part
+    feed = IB_LOOP - STANDING
+    lam = corner.lambda_(part(f"pfh{tag}"))
+    reference = v["vdd"] - v["ypr"]
+    into_h = feed * (1 + lam * ((v["vdd"] - v[f"yfh{tag}"]) - reference))
+    into_d3 = feed * (1 + lam * ((v["vdd"] - v[f"yfd{tag}"]) - reference))
+    return (into_h - into_d3) / 2
+
+
+def block_output(corner, ix, iy, systematic=True):
+    """Iout at one grid point from both squarer laws and, with systematic, the copy ratios of the paths."""
+    v, flow = levels(corner, ix, iy)
+    inputs = design.squarer_inputs(ix, iy)
+    io = {}
+    for tag in "ab":
+        iin = inputs[tag]
+        if systematic:
+            ratios = closure_ratios(corner, v, flow)
+            iin = iin + feed_error(corner, v, tag) + (ratios[f"mc{tag}"] - 1) * flow[f"closure{tag}"] / 2
+        io[tag] = squarer_output(corner, tag, iin, v if systematic else None)
+    if not systematic:
+        return RESTORE * (io["a"] - io["b"])
+    v, flow = levels(corner, ix, iy, io)
+    ratios = closure_ratios(corner, v, flow)
+    closure_a = io["a"] + STANDING
+    closure_b = io["b"] + STANDING
+    return RESTORE * (closure_a * ratios["moa"] - closure_b * ratios["mob"] * ratios["nic"])
+
+
+def grid_figures(outputs):
+    """Nonlinearity, quadrant gains and feedthrough of a 121-point grid, as the dc bench defines them.
+
+    The quadrant gains are taken after the terms in Ix and Iy alone and in Ix^2 + Iy^2 are removed, as
+    the input and balance trims remove them, and trimmed is the nonlinearity left after the terms that
+    the four trims move.
+    """
+    x = numpy.array([point[0] for point in outputs])
+    y = numpy.array([point[1] for point in outputs])
+    iout = numpy.array([point[2] for point in outputs])
+    zero = iout[(x == 0) & (y == 0)][0]
+    z = iout - zero
+    xy = x * y
+    k = (xy @ z) / (xy @ xy)
+    nonlinearity = 100 * numpy.max(numpy.abs(z - k * xy)) / FULL_SCALE_UA
+    linear = numpy.stack([x, y, x * x + y * y], 1)
+    slopes, *_ = numpy.linalg.lstsq(linear, z, rcond=None)
+    untilted = z - linear @ slopes
+    gains = {}
+    for name, select in (("q1", (x > 0) & (y > 0)), ("q2", (x < 0) & (y > 0)),
+                         ("q3", (x < 0) & (y < 0)), ("q4", (x > 0) & (y < 0))):
+        gains[name] = float((xy[select] @ untilted[select]) / (xy[select] @ xy[select]) * IB)
+    trimmed_basis = numpy.stack([xy, numpy.ones_like(x), x, y, x * x + y * y], 1)
+    coefficients, *_ = numpy.linalg.lstsq(trimmed_basis, iout, rcond=None)
+    trimmed = 100 * numpy.max(numpy.abs(iout - trimmed_basis @ coefficients)) / FULL_SCALE_UA
+    return {"nonlinearity": float(nonlinearity), "trimmed": float(trimmed), "offset": float(zero), **gains}
+
+
+def grid(corner, systematic=True):
+    return [(ix, iy, block_output(corner, ix, iy, systematic)) for iy in design.GRID for ix in design.GRID]
+
+
+def law_ledger(all_corners):
+    ledger = Ledger("square law", f"IO at |Iin| = {EDGE_INPUT_UA:g} uA against Iin^2/(2 IB) and the "
+                    f"nonlinearity the law leaves, at most {LAW_NONLINEARITY_MAX_PCT:g} % of full scale",
+                    ["corner", "IO(+edge) (uA)", "IO(-edge) (uA)", "Iin^2/(2 IB) (uA)", "law gain", "nonlinearity (%)"])
+    ideal = EDGE_INPUT_UA ** 2 / (4 * IB_LOOP)
+    for corner in all_corners:
+        zero = squarer_output(corner, "a", 0.0)
+        plus = squarer_output(corner, "a", EDGE_INPUT_UA) - zero
+        minus = squarer_output(corner, "a", -EDGE_INPUT_UA) - zero
+        figures = grid_figures(grid(corner, systematic=False))
+        ledger.rows.append([corner.name, plus, minus, ideal, (plus + minus) / (2 * ideal), figures["nonlinearity"]])
+    ledger.notes.append("the loop is solved on the measured diode curves of the loop unit, with every device "
+                        "saturated and its drain voltage left out, so this is the law alone")
+    return judge(ledger, 5, LAW_NONLINEARITY_MAX_PCT, largest=True)
+
+
+def systematic_grids(all_corners):
+    return {corner.name: grid_figures(grid(corner)) for corner in all_corners}
+
+
+def gain_ledger(all_corners, figures):
+    low, high = GAIN_RANGE
+    ledger = Ledger("gain over temperature", f"quadrant gains within {low:g} to {high:g} at "
+                    + " and ".join(f"{temp:g} C" for temp in GAIN_TEMPERATURES) + " for every process",
+                    ["corner", "q1", "q2", "q3", "q4", "least", "greatest"])
+    for corner in all_corners:
+        if corner.temp not in GAIN_TEMPERATURES:
+            continue
+        gains = [figures[corner.name][name] for name in ("q1", "q2", "q3", "q4")]
+        ledger.rows.append([corner.name, *gains, min(gains), max(gains)])
+    if not ledger.rows:
+        raise LedgerError("gain ledger: no corner at the ledger's temperatures")
+    for row in ledger.rows:
+        row.append(min(row[5] - low, high - row[6]))
+    ledger.columns.append("margin")
+    ledger.notes.append("gains come from the loop law, the feeds' ratios and the copy ratios of both output "
+                        "paths, with IB taken as exactly 10 uA and the terms in Ix, Iy and Ix^2 + Iy^2 "
+                        "removed, as the input and balance trims remove them; the worst figure is the gain farthest outside the range")
+    judge(ledger, 7, 0.0, where=(0,))
+    row = pick_worst(ledger.rows, 7)
+    ledger.worst = row[5] if row[5] - low < high - row[6] else row[6]
     return ledger
 
 
+def feedthrough_ledger(all_corners, figures):
+    ledger = Ledger("linear feedthrough", "systematic Iin error of each squarer and standing current at out, "
+                    f"nonlinearity at most {FEEDTHROUGH_NONLINEARITY_MAX_PCT:g} % before trim",
+                    ["corner", "Iin error a (uA)", "Iin error b (uA)", "standing at out (uA)", "nonlinearity (%)"])
+    for corner in all_corners:
+        v, flow = levels(corner, 0.0, 0.0)
+        ratios = closure_ratios(corner, v, flow)
+        errors = []
+        for tag in "ab":
+            errors.append(feed_error(corner, v, tag) + (ratios[f"mc{tag}"] - 1) * flow[f"closure{tag}"] / 2)
+        ledger.rows.append([corner.name, *errors, figures[corner.name]["offset"],
+                            figures[corner.name]["nonlinearity"]])
+    return judge(ledger, 4, FEEDTHROUGH_NONLINEARITY_MAX_PCT, largest=True)
+
+
+# mismatch of the standing currents, as in the first analysis
+
+def copy_sigma(corner, part, current):
+    """Relative current sigma of one copy against its reference, both of this device's unit."""
+    sigma_v = mismatch_sigma_mv(part.kind, part.width, part.l) * 1e-3
+    return corner.gm(part, current) / (current * 1e-6) * sigma_v * math.sqrt(2)
+
+
 def standing_terms(corner):
-    """Sigma of the standing errors at d3 and h of each squarer, in uA, as (common, differential)."""
-    s = PIN_STANDING
-    loop = device("m3a")
-    gm_loop = corner.gm(loop, IB) * 1e6
-    sigma_vt_loop = mismatch_sigma_mv("nfet", loop.width, loop.l) * 1e-3
-    dc = device("p2a")
-    dc_sigma = corner.copy_sigma(dc, IB, paired=False) * IB
+    """Sigma of each squarer's standing output and of its Iin error at zero input, in uA."""
+    part = corner.part
+    half = design.loop_currents(0.0)["m1"]
+    loop = part("m3a")
+    sigma_loop = mismatch_sigma_mv("nfet", loop.w, loop.l) * 1e-3
+    gm_loop = corner.gm(part("m1a"), half) * 1e6
+    loop_term = gm_loop * sigma_loop      # one loop unit's threshold, as current at the follower
 
-    # input copies at zero input: two at d3 and two at h, each carrying the pin standing
-    nfet_copy = corner.copy_sigma(device("mxc"), s) * s
-    pfet_copy = corner.copy_sigma(device("pxc"), s) * s
-    copies = math.sqrt(2 * nfet_copy ** 2 + 2 * pfet_copy ** 2)
-    feedback = corner.copy_sigma(device("mca"), OUTPUT_STANDING) * OUTPUT_STANDING
+    feed = IB_LOOP - STANDING
+    feed_term = copy_sigma(corner, part("pfha"), feed) * feed
+    follower_term = copy_sigma(corner, part("pf1a"), half) * half * 2
+    closure = STANDING
+    mc_term = copy_sigma(corner, part("mca"), closure) * closure
 
-    # the shared m1 and its feed are common to both loops, so they cancel at out
-    common = math.sqrt((gm_loop * sigma_vt_loop * math.sqrt(3) / 2) ** 2
-                       + 3 * (dc_sigma / 2) ** 2 + (copies / 2) ** 2 + (feedback / 2) ** 2)
-    differential = math.sqrt((copies / 2) ** 2 + (feedback / 2) ** 2 + 2 * (dc_sigma / 2) ** 2)
+    pull, push = design.class_ab(0.0)
+    copies = []
+    for name, current in (("ndcx0", pull / 2), ("pfcx0", (push + design.FVF_BIAS) / 2),
+                          ("nwcx0", design.FVF_BIAS / 2), ("mpcx0", pull / 2), ("mncx0", push / 2)):
+        copies.append(copy_sigma(corner, part(name), current) * current)
+    injection = math.sqrt(sum(term ** 2 for term in copies))
+
+    common = math.sqrt(loop_term ** 2 * 2 + feed_term ** 2 / 2 + follower_term ** 2 + injection ** 2)
+    differential = math.sqrt(feed_term ** 2 / 2 + mc_term ** 2 / 4 + injection ** 2)
     return common, differential
 
 
 def output_copy_sigma(corner):
-    mo = corner.copy_sigma(device("moa"), OUTPUT_STANDING) * OUTPUT_STANDING
-    inverter = corner.copy_sigma(device("nic"), OUTPUT_STANDING) * OUTPUT_STANDING
-    return math.sqrt(2 * mo ** 2 + inverter ** 2)
+    part = corner.part
+    closure = STANDING
+    moa = copy_sigma(corner, part("moa"), RESTORE * closure) * RESTORE * closure
+    mob = copy_sigma(corner, part("mob"), closure) * closure * RESTORE
+    nic = copy_sigma(corner, part("nic"), RESTORE * closure) * RESTORE * closure
+    return math.sqrt(moa ** 2 + mob ** 2 + nic ** 2)
 
 
 def offset_ledger(all_corners):
@@ -272,10 +662,12 @@ def offset_ledger(all_corners):
             continue
         common, _ = standing_terms(corner)
         copies = output_copy_sigma(corner)
-        total = math.sqrt(2 * common ** 2 + copies ** 2)
+        total = math.sqrt(2 * (RESTORE * common) ** 2 + copies ** 2)
         ledger.rows.append([corner.name, common, copies, total])
     if sorted(row[0] for row in ledger.rows) != sorted(OFFSET_CORNERS):
         raise LedgerError("offset ledger: a corner of the ledger is missing from the limits")
+    ledger.notes.append("each copy's sigma is the area law times its gm/ID from the diode table, with the "
+                        "reference's own deviation; the kit's Monte Carlo is calibrated in the mismatch ledger")
     return judge(ledger, 3, OFFSET_SIGMA_MAX_UA, largest=True, inclusive=False)
 
 
@@ -283,75 +675,12 @@ def dead_zone_ledger(all_corners):
     ledger = Ledger("dead zone", "each squarer output stays positive at zero input at 3 sigma",
                     ["corner", "standing (uA)", "systematic (uA)", "3 sigma (uA)", "least output (uA)"])
     for corner in all_corners:
-        node = nodes(corner, 0.0)
-        loop = device("m3a")
-        lam = corner.record(loop).lambda_
-        vds = {"m1": node["d1"] - node["x1"], "m2": node["d2"] - node["x2"],
-               "m3": node["d3"] - node["x2"], "m4": node["h"] - node["x1"]}
-        systematic = IB * lam * (vds["m1"] + vds["m2"] - vds["m3"] - vds["m4"]) / 2
+        v, _ = levels(corner, 0.0, 0.0)
+        systematic = squarer_output(corner, "a", 0.0, v) - squarer_output(corner, "a", 0.0)
         common, _ = standing_terms(corner)
-        least = OUTPUT_STANDING + systematic - 3 * common
-        ledger.rows.append([corner.name, OUTPUT_STANDING, systematic, 3 * common, least])
+        least = STANDING + systematic - 3 * common
+        ledger.rows.append([corner.name, STANDING, systematic, 3 * common, least])
     return judge(ledger, 4, 0.0, inclusive=False)
-
-
-def poles(corner):
-    """Each signal node's pole in MHz at the worst current over the grid."""
-    s = PIN_STANDING
-    low = s - design.INPUT_RANGE
-    edge = design.loop_currents(EDGE_INPUT_UA)
-    result = {}
-
-    def pole(conductance, capacitance_ff):
-        return conductance / (2 * math.pi * capacitance_ff * 1e-15) / 1e6
-
-    def diode_node(diode, current, gates, drains):
-        capacitance = sum(corner.gate_ff(device(name)) for name in gates)
-        capacitance += sum(corner.drain_ff(device(name)) for name in drains)
-        return pole(corner.gm(device(diode), current), capacitance)
-
-    result["pin ix"] = diode_node("mxd", low, ["mxd", "mxc"], ["mxd", "pxs"])
-    result["pin iy"] = diode_node("myd", low, ["myd", "myc"], ["myd", "nys"])
-    result["ix inversion"] = diode_node("pxd", low, ["pxd", "pxc"], ["pxd", "mxc"])
-    result["iy inversion"] = diode_node("nyd", low, ["nyd", "nyc"], ["nyd", "myc"])
-    result["h"] = diode_node("m4a", edge["m3"], ["m4a", "m2a"], ["m4a", "pha", "mca", "pxc", "nyc"])
-    result["d3"] = diode_node("mda", OUTPUT_STANDING, ["mda", "mca", "moa"], ["mda", "m3a", "pd3a", "mxc", "myc"])
-    result["x2 (follower loop)"] = pole(corner.gm(device("m6a"), IB),
-                                       corner.gate_ff(device("m6a")) + corner.drain_ff(device("p2a"))
-                                       + corner.drain_ff(device("m2a")))
-    result["x1 (follower loop)"] = pole(corner.gm(device("m5"), IB),
-                                       corner.gate_ff(device("m5")) + corner.drain_ff(device("p1"))
-                                       + corner.drain_ff(device("m1")))
-    result["inverter"] = diode_node("ni", OUTPUT_STANDING, ["ni", "nic"], ["ni", "mob"])
-    return result
-
-
-def pole_ledger(all_corners):
-    ledger = Ledger("poles", f"every node's pole at least {POLE_MIN_MHZ:g} MHz at " + " and ".join(POLE_CORNERS),
-                    ["corner", "node", "pole (MHz)"])
-    for corner in all_corners:
-        if corner.name in POLE_CORNERS:
-            for node, value in poles(corner).items():
-                ledger.rows.append([corner.name, node, value])
-    if sorted(corner.name for corner in all_corners if corner.name in POLE_CORNERS) != sorted(POLE_CORNERS):
-        raise LedgerError("poles ledger: a corner of the ledger is missing from the limits")
-    ledger.notes.append("the follower loops are given as their feedback device's gm over the gate and drain "
-                        "capacitance at the follower's drain, which is the loop's unity-gain frequency")
-    return judge(ledger, 2, POLE_MIN_MHZ, where=(0, 1))
-
-
-def supply_ledger():
-    ledger = Ledger("supply", f"every branch from vdd summed at the worst grid point under {SUPPLY_MAX_UA:g} uA",
-                    ["Ix (uA)", "Iy (uA)", "total (uA)"])
-    for ix in design.GRID:
-        for iy in design.GRID:
-            ledger.rows.append([ix, iy, sum(design.supply_branches(ix, iy).values())])
-    judge(ledger, 2, SUPPLY_MAX_UA, largest=True, inclusive=False, where=(0, 1))
-    worst = pick_worst(ledger.rows, 2, largest=True)
-    ledger.rows = [worst]
-    ledger.notes.append("branches at the worst point: " + ", ".join(
-        f"{name} {value:g}" for name, value in design.supply_branches(worst[0], worst[1]).items()))
-    return ledger
 
 
 def shift_ledger(all_corners):
@@ -360,46 +689,236 @@ def shift_ledger(all_corners):
                     ["corner", "shift sigma (uA)", "output error at the edge (uA)", "nonlinearity (%)"])
     for corner in all_corners:
         _, differential = standing_terms(corner)
-        error = EDGE_INPUT_UA * 3 * differential / (2 * IB)
+        error = RESTORE * EDGE_INPUT_UA * 3 * differential / (2 * IB_LOOP)
         ledger.rows.append([corner.name, differential, error, 100 * error / FULL_SCALE_UA])
     return judge(ledger, 3, SHIFT_NONLINEARITY_MAX_PCT, largest=True)
 
 
-def area_ledger(offset):
-    """Gate area of this sizing, scaled to what the offset ledger needs, against the area rows."""
-    ledger = Ledger("gate area", f"gate area that the offset ledger needs under {AREA_MAX_UM2:g} um2",
-                    ["group", "gate area (um2)"])
-    groups = {}
-    for part in design.DEVICES:
-        groups[part.role] = groups.get(part.role, 0.0) + part.area
-    ledger.rows = [[role, area] for role, area in sorted(groups.items())]
-    total = sum(area for _, area in ledger.rows)
-    ledger.rows.append(["all", total])
+# poles, loops and the delay of the output paths
 
-    # mismatch sigma falls as the square root of area, so a missed offset scales the floor up
-    scale = max(1.0, (offset.worst / OFFSET_SIGMA_MAX_UA) ** 2)
-    needed = total * scale
-    ledger.rows.append(["needed by the offset ledger", needed])
-    ledger.worst = needed
-    ledger.worst_where = "all devices"
-    ledger.passed = needed < AREA_MAX_UM2
-    ledger.notes.append(f"the needed area is {needed / AREA_MAX_UM2:.2f} of the {AREA_MAX_UM2:g} um2 row "
-                        f"and {needed / AREA_STRETCH_UM2:.2f} of the {AREA_STRETCH_UM2:g} um2 stretch row, "
-                        "before any routing, rings or spacing")
+def pole_mhz(conductance, capacitance_ff):
+    return conductance / (2 * math.pi * capacitance_ff * 1e-15) / 1e6
+
+
+def node_capacitance(corner, gates=(), drains=(), sources=()):
+    part = corner.part
+    total = sum(corner.gate_ff(part(name)) for name in gates)
+    total += sum(corner.drain_ff(part(name)) for name in drains)
+    total += sum(corner.gate_ff(part(name)) * 2 / 3 + corner.drain_ff(part(name)) for name in sources)
+    return total
+
+
+def poles(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
+    """Pole of every signal node at the ac bench's bias, in MHz."""
+    v, flow = levels(corner, ix, iy)
+    part = corner.part
+    gm = lambda name, current: corner.gm(part(name), current)
+    result = {}
+    for tag in "ab":
+        i3, i4 = flow[f"m3{tag}"], flow[f"m4{tag}"]
+        closure = flow[f"closure{tag}"]
+        injections = [f"k{kind}{pin}{index}" for pin in "xy" for kind in ("pc", "nc", "fc", "dc") for index in (0, 1)]
+        at_h = [name for name in injections if part(name).drain == f"h{tag}"]
+        at_d3 = [name for name in injections if part(name).drain == f"d3{tag}"]
+        result[f"h{tag}"] = pole_mhz(gm(f"m4{tag}", i4), node_capacitance(
+            corner, gates=[f"m4{tag}", f"m2{tag}"], drains=[f"mc{tag}", f"kfh{tag}", *at_h]))
+        copies = [f"md{tag}", f"mc{tag}"] + (["moa"] if tag == "a" else ["mob"])
+        result[f"d3{tag}"] = pole_mhz(gm(f"md{tag}", closure), node_capacitance(
+            corner, gates=copies, drains=[f"md{tag}", f"m3{tag}", f"kfd{tag}", *at_d3]))
+        for shift, feedback, bias, node in (("m7", "m5", "n7", "s1"), ("m8", "m6", "n8", "s2")):
+            result[f"{node}{tag}"] = pole_mhz(gm(f"{shift}{tag}", design.SHIFT_BIAS), node_capacitance(
+                corner, gates=[f"{feedback}{tag}"], drains=[f"{bias}{tag}"]))
+        result[f"x2{tag}"] = pole_mhz(gm(f"m2{tag}", flow[f"m2{tag}"]) + gm(f"m3{tag}", i3), node_capacitance(
+            corner, sources=[f"m2{tag}", f"m3{tag}"], drains=[f"m6{tag}"]))
+    result["yoa"] = pole_mhz(gm("koa", RESTORE * flow["closurea"]), node_capacitance(
+        corner, sources=["koa"], drains=["moa"]))
+    result["ni"] = pole_mhz(gm("ni", flow["closureb"]), node_capacitance(
+        corner, gates=["ni", "nic"], drains=["kni", "kob" if corner.has("kob") else "mob"]))
+    if corner.has("kob"):
+        result["yob"] = pole_mhz(gm("kob", flow["closureb"]), node_capacitance(
+            corner, sources=["kob"], drains=["mob"]))
+    result["zi"] = pole_mhz(gm("kni", flow["closureb"]), node_capacitance(corner, sources=["kni"], drains=["ni"]))
+    for pin in "xy":
+        pull, push = flow[f"pull{pin}"], flow[f"push{pin}"]
+        bias = design.FVF_BIAS
+        result[f"i{pin}"] = pole_mhz(gm(f"nd{pin}", pull) + gm(f"nu{pin}", push), node_capacitance(
+            corner, gates=[f"nd{pin}", f"ndi{pin}", f"ndc{pin}0", f"ndc{pin}1"], sources=[f"nu{pin}"],
+            drains=[f"kd{pin}"]))
+        result[f"rp{pin}"] = pole_mhz(gm(f"pf{pin}", push + bias), node_capacitance(
+            corner, gates=[f"pf{pin}", f"pfi{pin}", f"pfc{pin}0", f"pfc{pin}1"], drains=[f"pw{pin}", f"nw{pin}"]))
+        result[f"pn{pin}"] = pole_mhz(gm(f"mpn{pin}", pull / 2), node_capacitance(
+            corner, gates=[f"mpn{pin}", f"mpc{pin}0", f"mpc{pin}1"], drains=[f"kpn{pin}", f"kdi{pin}"]))
+        result[f"np{pin}"] = pole_mhz(gm(f"mnp{pin}", push / 2), node_capacitance(
+            corner, gates=[f"mnp{pin}", f"mnc{pin}0", f"mnc{pin}1"], drains=[f"knp{pin}", f"kpi{pin}", f"nwi{pin}"]))
+    return result
+
+
+def pole_ledger(all_corners):
+    ledger = Ledger("poles", f"every signal node's pole at least {POLE_MIN_MHZ:g} MHz at "
+                    + " and ".join(POLE_CORNERS) + ", at the ac bench's bias", ["corner", "node", "pole (MHz)"])
+    found = [corner for corner in all_corners if corner.name in POLE_CORNERS]
+    if sorted(corner.name for corner in found) != sorted(POLE_CORNERS):
+        raise LedgerError("poles ledger: a corner of the ledger is missing from the limits")
+    for corner in found:
+        for node, value in poles(corner).items():
+            ledger.rows.append([corner.name, node, value])
+    ledger.notes.append("a node's pole is the conductance of the device that holds it over the gate, source "
+                        f"and drain capacitance on it, with {DRAIN_FF_PER_UM:g} fF per um of drain width")
+    return judge(ledger, 2, POLE_MIN_MHZ, where=(0, 1))
+
+
+def phase_margin(gain, poles_mhz):
+    """Phase margin of a loop of dc gain above one with real poles, in degrees; 180 where it never crosses."""
+    def magnitude(frequency):
+        return gain / math.prod(math.hypot(1.0, frequency / pole) for pole in poles_mhz)
+
+    if magnitude(0.0) <= 1.0:
+        return 180.0
+    crossing = brentq(lambda frequency: magnitude(frequency) - 1.0, 0.0, 1e6 * max(poles_mhz))
+    return 180.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles_mhz)
+
+
+def loops(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
+    """(dc loop gain, poles in MHz) of every feedback loop of the block at the ac bench's bias."""
+    v, flow = levels(corner, ix, iy)
+    part = corner.part
+    gm = lambda name, current: corner.gm(part(name), current)
+    node_poles = poles(corner, ix, iy)
+    result = {}
+    for tag in "ab":
+        i3, i4 = flow[f"m3{tag}"], flow[f"m4{tag}"]
+        result[f"closure {tag}"] = (gm(f"m3{tag}", i3) / gm(f"m4{tag}", i4),
+                                    [node_poles[f"h{tag}"], node_poles[f"d3{tag}"], node_poles[f"x2{tag}"]])
+        for source, follower, other, feedback, shift, feed, drain in (
+                ("x1", "m1", "m4", "m5", "m7", "pf1", "s1"), ("x2", "m2", "m3", "m6", "m8", "pf2", "s2")):
+            current = flow[f"{follower}{tag}"]
+            g_follower = gm(f"{follower}{tag}", current)
+            g_other = gm(f"{other}{tag}", flow[f"{other}{tag}"])
+            g_feedback = gm(f"{feedback}{tag}", flow[f"{feedback}{tag}"])
+            g_drain = (corner.lambda_(part(f"{feed}{tag}")) + corner.lambda_(part(f"{follower}{tag}"))) * current * 1e-6
+            c_drain = node_capacitance(corner, gates=[f"{shift}{tag}"], drains=[f"{follower}{tag}", f"{feed}{tag}"])
+            c_source = node_capacitance(corner, sources=[f"{follower}{tag}", f"{other}{tag}"], drains=[f"{feedback}{tag}"])
+            gain = g_feedback * g_follower / (g_follower + g_other) / g_drain
+            result[f"follower {source}{tag}"] = (gain, [pole_mhz(g_drain, c_drain), node_poles[f"{drain}{tag}"],
+                                                        pole_mhz(g_follower + g_other, c_source)])
+    return result
+
+
+def loop_ledger(all_corners):
+    ledger = Ledger("loops", f"phase margin of every loop at least {PHASE_MARGIN_MIN_DEG:g} degrees at "
+                    + " and ".join(POLE_CORNERS), ["corner", "loop", "dc gain", "first pole (MHz)",
+                                                   "phase margin (deg)"])
+    for corner in all_corners:
+        if corner.name not in POLE_CORNERS:
+            continue
+        for name, (gain, loop_poles) in loops(corner).items():
+            ledger.rows.append([corner.name, name, gain, loop_poles[0], phase_margin(gain, loop_poles)])
+    ledger.notes.append("a follower loop has its dominant pole on the follower's drain, set by the output "
+                        "conductance of the follower and its feed; the level shift and the follower's source "
+                        "node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2")
+    return judge(ledger, 4, PHASE_MARGIN_MIN_DEG, where=(0, 1))
+
+
+def path_delays(corner, ix=AC_BIAS[0], iy=AC_BIAS[1], alone=False):
+    """Group delay of each output path from its closure node to out at low frequency, in ns.
+
+    alone leaves the squarers' own loads off the closure nodes, as in a run of the output paths alone.
+    """
+    v, flow = levels(corner, ix, iy)
+    part = corner.part
+    gm = lambda name, current: corner.gm(part(name), current)
+    node_poles = poles(corner, ix, iy)
+    tau = lambda pole: 1e3 / (2 * math.pi * pole)
+    closure = {}
+    for tag, copy in (("a", "moa"), ("b", "mob")):
+        if alone:
+            closure[tag] = tau(pole_mhz(gm(f"md{tag}", flow[f"closure{tag}"]), node_capacitance(
+                corner, gates=[f"md{tag}", f"mc{tag}", copy], drains=[f"md{tag}"])))
+        else:
+            closure[tag] = tau(node_poles[f"d3{tag}"])
+    extra = tau(node_poles["yob"]) if "yob" in node_poles else 0.0
+    return {"a": closure["a"] + tau(node_poles["yoa"]),
+            "b": closure["b"] + extra + tau(node_poles["ni"]) + tau(node_poles["zi"])}
+
+
+def delay_ledger(all_corners):
+    ledger = Ledger("delay", f"difference of the output paths' delays within {DELAY_MAX_NS:g} ns at the ac "
+                    "bench's bias, every process at 125 C", ["corner", "path a (ns)", "path b (ns)", "difference (ns)"])
+    for corner in all_corners:
+        if corner.temp != 125.0:
+            continue
+        delays = path_delays(corner)
+        ledger.rows.append([corner.name, delays["a"], delays["b"], abs(delays["a"] - delays["b"])])
+    ledger.notes.append("each squarer's output carries a part in phase with Ix that cancels at out only when "
+                        f"both paths delay it alike; {DELAY_MAX_NS:g} ns is 10 % of error at 50 MHz for an "
+                        "in-phase part as large as the wanted signal")
+    return judge(ledger, 3, DELAY_MAX_NS, largest=True)
+
+
+# supply and area
+
+def supply_ledger():
+    ledger = Ledger("supply", f"every branch from vdd summed at the worst grid point under {SUPPLY_MAX_UA:g} uA, "
+                    "every trim at full current", ["Ix (uA)", "Iy (uA)", "total (uA)"])
+    for ix in design.GRID:
+        for iy in design.GRID:
+            ledger.rows.append([ix, iy, sum(design.supply_branches(ix, iy).values())])
+    judge(ledger, 2, SUPPLY_MAX_UA, largest=True, inclusive=False, where=(0, 1))
+    worst = pick_worst(ledger.rows, 2, largest=True)
+    ledger.rows = [worst]
+    ledger.notes.append("branches at the worst point: " + ", ".join(
+        f"{name} {value:.3g}" for name, value in design.supply_branches(worst[0], worst[1]).items()))
     return ledger
 
 
-def all_ledgers(table, limits):
-    corner_list = [Corner(table, name, temp, vdd) for name, temp, vdd in corners(limits)]
-    result = [
+def area_ledger(devices=None, footprint=None):
+    """Summed gate area and a box estimated from device footprints, against the area row."""
+    devices = devices or design.DEVICES
+    if footprint is None:
+        raise LedgerError("gate area ledger: no footprint source")
+    ledger = Ledger("gate area", f"box estimated from footprints under {AREA_MAX_UM2:g} um2",
+                    ["group", "gate area (um2)", "footprints (um2)"])
+    groups = {}
+    for part in devices:
+        gate, box = groups.get(part.role, (0.0, 0.0))
+        groups[part.role] = (gate + part.area, box + footprint(part) * part.units)
+    drawn = sum(box for _, box in groups.values()) / sum(gate for gate, _ in groups.values())
+    trims = sum(trim.gate_um2 for trim in design.TRIMS)
+    groups["trim (estimate)"] = (trims, trims * drawn)
+    ledger.rows = [[role, gate, box] for role, (gate, box) in sorted(groups.items())]
+    gate_total = sum(row[1] for row in ledger.rows)
+    footprint_total = sum(row[2] for row in ledger.rows)
+    box_total = footprint_total / BOX_FILL
+    ledger.rows.append(["all", gate_total, footprint_total])
+    ledger.rows.append(["estimated box", "", box_total])
+    ledger.worst = box_total
+    ledger.worst_where = "estimated box"
+    ledger.passed = box_total < AREA_MAX_UM2
+    ledger.notes.append(f"each unit's footprint is the bounding box that Magic's generator draws without a guard "
+                        f"ring; the trims take the block's ratio of footprint to gate area, and the box is the "
+                        f"footprints over a fill of {BOX_FILL:g}, which leaves room for routing, one p-tap ring, "
+                        "one n-well with its n-tap ring and tap strips. The box is "
+                        f"{box_total / AREA_MAX_UM2:.2f} of the {AREA_MAX_UM2:g} um2 row and "
+                        f"{box_total / AREA_STRETCH_UM2:.2f} of the {AREA_STRETCH_UM2:g} um2 stretch row")
+    return ledger
+
+
+def all_ledgers(table, limits, devices=None, footprint=None):
+    corner_list = [Corner(table, name, temp, vdd, devices) for name, temp, vdd in corners(limits)]
+    figures = systematic_grids(corner_list)
+    return [
         headroom_ledger(corner_list),
         inversion_ledger(corner_list),
         body_ledger(corner_list),
+        law_ledger(corner_list),
+        gain_ledger(corner_list, figures),
+        feedthrough_ledger(corner_list, figures),
         offset_ledger(corner_list),
         dead_zone_ledger(corner_list),
-        pole_ledger(corner_list),
-        supply_ledger(),
         shift_ledger(corner_list),
+        pole_ledger(corner_list),
+        loop_ledger(corner_list),
+        delay_ledger(corner_list),
+        supply_ledger(),
+        area_ledger(devices, footprint),
     ]
-    offset = next(ledger for ledger in result if ledger.name == "offset")
-    return result + [area_ledger(offset)]

@@ -1,10 +1,8 @@
-import math
-
 from scipy.optimize import least_squares
 
 from . import derivation, design
-from .design import IB
-from .devices import at
+from .design import IB, IB_LOOP, RESTORE, STANDING, UNIT
+from .devices import at, key_of
 
 GENERATOR = "python -m lazcell.analysis"
 TABLE_CORNERS = ("tt_27", "ss_m40", "ff_m40", "ss_125", "sf_125", "ff_125")
@@ -24,9 +22,9 @@ def table(columns, rows):
     return lines
 
 
-def sizing_toml():
+def sizing_toml(devices=None):
     lines = [f"# written by {GENERATOR}; make analysis rewrites it, so edit the analysis instead", ""]
-    for part in design.DEVICES:
+    for part in devices or design.DEVICES:
         lines += [
             f"[device.{part.name}]",
             f'kind = "{part.kind}"',
@@ -35,16 +33,33 @@ def sizing_toml():
             "fingers = 1",
             f"units = {part.units}",
             f'role = "{part.role}"',
+            f'drain = "{part.drain}"',
+            f'gate = "{part.gate}"',
+            f'source = "{part.source}"',
             f'where = "{part.where}"',
+            "",
+        ]
+    for trim in design.TRIMS:
+        lines += [
+            f"[trim.{trim.name}]",
+            f"bits = {trim.bits}",
+            f"step = {trim.step_ua:g}",
+            f'unit = "{trim.unit}"',
+            f"full_ua = {trim.full_ua:g}",
+            f"gate_um2 = {trim.gate_um2:g}",
+            'state = "first estimate, sized by the mismatch ledger later"',
+            f'where = "{trim.where}"',
             "",
         ]
     return "\n".join(lines)
 
 
-def mobility_fit(table_data, corner, length):
-    """theta and kp of I = kp/2 (W/L) Vov^2 / (1 + theta Vov), fitted to the diode table."""
-    record = at(table_data, corner, "nfet", length)
-    points = sorted(record.vgs_per_square.items())
+def mobility_fit(table_data, corner, part):
+    """theta and kp of I = kp/2 (W/L) Vov^2 / (1 + theta Vov), fitted to one unit's diode table."""
+    record = at(table_data, corner, part)
+    ratio = part.w / part.l
+    points = [(current / ratio, vgs) for current, vgs in sorted(record.vgs_table.items())
+              if current / ratio >= 1.0]
 
     def residual(params):
         vth, kp, theta = params
@@ -55,20 +70,97 @@ def mobility_fit(table_data, corner, length):
         return errors
 
     fit = least_squares(residual, [record.vth, record.kp, 0.1], bounds=([0, 1, 0], [2, 2000, 5]))
-    vth, kp, theta = fit.x
-    return vth, kp, theta
+    return fit.x
 
 
-def render(ledgers, table_data, limits):
+# matched pairs whose error reaches a squarer's Iin, its gain or out: (reference, copies, what it moves)
+PAIRS = [
+    ("mr", "mrc", "every DC current, so the loops' bias and with it the gain"),
+    ("mrp", "pf1a, pf2a, pf1b, pf2b", "each loop's bias, so its gain and its standing output"),
+    ("mrp", "pfha, pfda, pfhb, pfdb", "each squarer's standing output, and its Iin through the difference of h and d3"),
+    ("m1a, m2a", "m3a, m4a (and squarer b's)", "the loop's offset, so the standing output and the gain"),
+    ("mda", "mca", "squarer a's Iin, by half the closure current's error"),
+    ("mdb", "mcb", "squarer b's Iin"),
+    ("mda", "moa", "out, through path a's gain and standing"),
+    ("mdb", "mob", "out, through path b's gain and standing"),
+    ("ni", "nic", "out, through path b's gain and standing"),
+    ("ndx, ndy", "ndix, ndcx0, ndcx1 (and y)", "both squarers' Iin, the pull half"),
+    ("mpnx, mpny", "mpcx0, mpcx1 (and y)", "both squarers' Iin, the inverted pull half"),
+    ("pfx, pfy", "pfix, pfcx0, pfcx1 (and y)", "both squarers' Iin, the push half with the FVF bias"),
+    ("nwx, nwy", "nwix, nwcx0, nwcx1 (and y)", "both squarers' Iin, where the FVF bias is removed"),
+    ("mnpx, mnpy", "mncx0, mncx1 (and y)", "both squarers' Iin, the inverted push half"),
+]
+
+CHECKS = [
+    "Three ledger figures are compared with ngspice runs of the same devices, typed out from the sizing "
+    "table by `tests/test_analysis.py`. The squarer law at |Iin| = 5 uA is held within 10 % of a dc sweep "
+    "of squarer a with ideal injection at tt_27. The inverter node's pole is held within 0.6 to 1.4 times "
+    "the frequency where that node's impedance falls 3 dB in an ac run of the block at ss_125. The delays "
+    "of the two output paths and their difference are held within 25 % of an ac run of the output paths "
+    "alone at sf_125 and fs_125. The pole test prints the same comparison for the pin ix and for h and d3, "
+    "which sit inside the closure loop and which the ledger takes without the loop's feedback.",
+]
+
+TOPOLOGY = [
+    "Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and "
+    "takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each "
+    "squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen "
+    "with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner "
+    "before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at "
+    "out, which the input-shift and offset ledgers show.",
+    "The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share "
+    "x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at "
+    "IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current "
+    "density at zero input. Each follower is held by a flipped voltage follower whose feedback device "
+    "(M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps "
+    "the follower saturated hot. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the "
+    "difference of two overdrives and follows the loop's overdrive over temperature.",
+    "Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, "
+    "one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet "
+    "units at IB/8. The feeds of h and d3 are cascoded to the reference's drain voltage, and the "
+    "followers' feeds sit close to it.",
+    "Each squarer closes its loop through a pfet diode md at d3, which takes IO plus a standing current "
+    f"of {STANDING:g} uA, and its copy mc into h. The standing current keeps md conducting at zero input "
+    "and cancels at out. Squarer a's output is a copy of md at twice its current, which sources into out "
+    "through a pfet cascode whose pole matches the inverter's. Squarer b's output is a full copy into "
+    "the 2:1 nfet inverter, which sinks twice that current from out, so out carries 2 (IO_a - IO_b).",
+    "Each input pin is held by an nfet translinear pair. The pull half is a cascoded diode at the pin and "
+    "the push half an nfet from the folding node q, whose gate sits one replica stack above ground, so "
+    f"both halves carry {design.QUIESCENT:g} uA at zero input. The push half is folded through a pfet FVF "
+    "at q. Half copies of the two halves and of their inversions inject +Iin/2 into h and -Iin/2 into d3 "
+    "of each squarer, so that every node gets a source and a sink and no standing current. Every copy is "
+    "cascoded to its reference's drain voltage, and the FVF bias that each pfet copy carries is removed "
+    "by one reference unit.",
+    "The four trims are a first estimate, counted by the supply and gate-area ledgers. The mismatch "
+    "ledger of the next issue sizes them.",
+]
+
+
+# branches that double at full scale
+SCALED = ("pf1", "pf2", "pfh", "pfd", "md", "mc", "moa", "mob", "pfi", "pfc", "mpn", "mpc")
+
+
+def scale_supplies():
+    """Worst supply over the grid at half scale, and with every scaled branch doubled."""
+    half = full = 0.0
+    for ix in design.GRID:
+        for iy in design.GRID:
+            branches = design.supply_branches(ix, iy)
+            half = max(half, sum(branches.values()))
+            full = max(full, sum(value * (2 if name.rstrip("abxy") in SCALED else 1)
+                                 for name, value in branches.items()))
+    return half, full
+
+
+def render(ledgers, table_data, limits, attempts=()):
     loop = design.device("m3a")
     lines = [f"<!-- written by {GENERATOR}; make analysis rewrites it -->", "", "# Hand analysis of the multiplier", ""]
-
     lines += [
         "The multiplier is two translinear squarers after the Radioengineering paper (Low Voltage High "
         "Performance CMOS Current Mode Four-Quadrant Analog Multiplier Circuit, sections 2.1 and 2.2), "
-        "redrawn for sky130 on one 1.8 V supply. This report derives the squarer law, reads the device "
-        "parameters of the kit at every corner, states the topology branch by branch and checks it against "
-        "the design targets with one ledger for each hazard. The sizes are written to "
+        "redrawn for sky130 on one 1.8 V supply. This report derives the squarer law, reads the parameters "
+        "of every unit device of the kit at every corner, states the topology and checks it against the "
+        "design targets with one ledger for each hazard. The sizes are written to "
         "`design/multiplier/sizing.toml`.",
         "",
         "## Derivation",
@@ -80,62 +172,52 @@ def render(ledgers, table_data, limits):
         lines.append(f"- {label}: `{text}`")
     lines.append("")
 
-    vth, kp, theta = mobility_fit(table_data, "tt_27", loop.l)
+    vth, kp, theta = mobility_fit(table_data, "tt_27", loop)
     kn = kp * 1e-6 * loop.width / loop.l
-    derived = derivation.mobility_term(theta, kn, IB * 1e-6)
-    paper = derivation.paper_mobility_term(theta, kn, IB * 1e-6)
+    derived = derivation.mobility_term(theta, kn, IB_LOOP * 1e-6)
+    paper = derivation.paper_mobility_term(theta, kn, IB_LOOP * 1e-6)
     lines += [
-        "The first-order mobility term that sympy derives depends on Iin and vanishes at zero input and "
-        "at the edge of conduction, so it does not agree with the constant of equation (16). It also does "
-        "not cancel between the squarers, where the paper's section 2.3.2 expects it to, and it leaves a "
+        "The first-order mobility term that sympy derives depends on Iin and vanishes at zero input and at "
+        "the edge of conduction, so it does not agree with the constant of equation (16). It does not "
+        "cancel between the squarers either, where the paper's section 2.3.2 expects it to, and it leaves a "
         "gain error and a cubic term in Iout.",
         "",
-        f"A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov), with theta held at zero or above, to the nfet "
-        f"diode table at tt_27 and L = {loop.l:g} um gives vth = {vth:.3f} V, kp = {kp:.1f} uA/V^2 and "
-        f"theta = {theta:.3f} 1/V.",
+        f"A fit of I = kp/2 (W/L) Vov^2 / (1 + theta Vov) to the loop unit's diode table at tt_27, over "
+        f"densities of 1 uA per square and more, gives vth = {vth:.3f} V, kp = {kp:.1f} uA/V^2 and theta = "
+        f"{theta:.3f} 1/V. With the loop's M3 (W/L = {loop.width / loop.l:g}, kn = {kn * 1e6:.1f} uA/V^2) at "
+        f"IB/2 the derived term is at most {abs(derived) * 1e9:.2f} nA in size, against {paper * 1e9:.2f} nA "
+        "for the paper's constant.",
         "",
     ]
-    if theta < 1e-3:
-        lines += ["The long loop devices show no measurable mobility reduction over the table's currents, "
-                  "so the term is below 0.01 nA at this sizing.", ""]
-    else:
-        lines += [f"With the loop devices (W/L = {loop.width / loop.l:g}, kn = {kn * 1e6:.1f} uA/V^2) the derived "
-                  f"term is at most {abs(derived) * 1e9:.2f} nA in size, against {paper * 1e9:.2f} nA for the "
-                  "paper's constant.", ""]
 
     lines += ["## Device parameters", "",
               "The values below come from the short ngspice runs of `lazcell.analysis.devices`, one deck for "
-              "each corner and device type, with W/L = 4 devices at the lengths used. VGS is the diode voltage "
-              "at 10 uA per square (VSG for the pfet).", ""]
+              "each corner and device type, holding every unit size that the block uses. VGS is the diode "
+              "voltage of one unit at 2.5 uA (VSG for the pfet), and kp is per square.", ""]
     rows = []
-    lengths = sorted({part.l for part in design.DEVICES})
+    sizes = sorted({(part.kind, part.w, part.l) for part in design.DEVICES})
     for corner in TABLE_CORNERS:
-        for kind in ("nfet", "pfet"):
-            for length in lengths:
-                record = at(table_data, corner, kind, length)
-                rows.append([corner, kind, length, record.vth, record.kp, record.lambda_,
-                             record.cgg_per_um2, record.vgs_per_square[10.0]])
-    lines += table(["corner", "device", "L (um)", "vth (V)", "kp (uA/V2)", "lambda (1/V)", "cgg (fF/um2)",
-                    "VGS at 10 uA/sq (V)"], rows)
+        for size in sizes:
+            record = at(table_data, corner, size)
+            rows.append([corner, size[0], size[1], size[2], record.vth, record.kp, record.lambda_,
+                         record.cgg_per_um2, record.vgs(2.5)])
+    lines += table(["corner", "device", "W (um)", "L (um)", "vth (V)", "kp (uA/V2)", "lambda (1/V)",
+                    "cgg (fF/um2)", "VGS at 2.5 uA (V)"], rows)
     lines.append("")
 
-    lines += ["## Topology", "",
-              "Each squarer is an up-down loop: the follower M1 and the diode M4 share the source node x1, "
-              "and the follower M2 and the down device M3 share x2. Both followers carry IB and hold their "
-              "sources through the feedback devices M5 and M6. M1 and M5 are shared by both loops, since x1 "
-              "sits at the same level in both. The gate g of M1 and M3 is the ib pin itself, a replica of M1 "
-              "over a triode level, so x1 sits at the level's voltage at every corner. M3's drain d3 takes "
-              "the loop's free current through the pfet diode md, which a copy mc repeats into h, so the "
-              "loop settles at I3 = IB - Iin + IO and I4 = IB + Iin + IO.",
-              "",
-              "The input pins are an nfet diode (ix) and a pfet diode (iy), each with a standing current of "
-              f"{design.PIN_STANDING:g} uA. Their copies and one inversion each inject -Iin into d3 and +Iin "
-              "into h. Both outputs carry a standing current of "
-              f"{design.OUTPUT_STANDING:g} uA, which keeps md conducting at zero input and cancels at out, "
-              "where squarer a's copy meets the inverted copy of squarer b.", ""]
-    lines += table(["device", "type", "W (um)", "L (um)", "units", "role", "where"],
-                   [[part.name, part.kind, part.width, part.l, part.units, part.role, part.where]
-                    for part in design.DEVICES])
+    lines += ["## Topology", ""]
+    half, full = scale_supplies()
+    for paragraph in TOPOLOGY:
+        lines += [paragraph.format(half=half, full=full), ""]
+    lines += table(["device", "type", "W (um)", "L (um)", "units", "role", "drain", "gate", "source", "where"],
+                   [[part.name, part.kind, part.w, part.l, part.units, part.role, part.drain, part.gate,
+                     part.source, part.where] for part in design.DEVICES])
+    lines += ["", "Every matched pair whose error reaches a squarer's Iin, its gain or out:", ""]
+    lines += table(["reference", "copies", "what its error moves"], [list(pair) for pair in PAIRS])
+    lines += ["", "The trims, a first estimate:", ""]
+    lines += table(["trim", "bits", "step", "unit", "full current (uA)", "gate area (um2)", "where"],
+                   [[trim.name, trim.bits, trim.step_ua, trim.unit, trim.full_ua, trim.gate_um2, trim.where]
+                    for trim in design.TRIMS])
     lines.append("")
 
     lines += ["## Ledgers", ""]
@@ -151,14 +233,34 @@ def render(ledgers, table_data, limits):
         for note in ledger.notes:
             lines += [note[0].upper() + note[1:] + ".", ""]
 
+    lines += ["## Checks against ngspice", ""]
+    for paragraph in CHECKS:
+        lines += [paragraph, ""]
+
+    if attempts:
+        lines += ["## Attempts", "",
+                  "Each attempt below changes the chosen sizes in one way and runs every ledger again. The "
+                  "table gives each ledger's worst figure, with the chosen sizes first, and a star marks a "
+                  "ledger that the attempt meets.", ""]
+        names = [ledger.name for ledger in ledgers]
+        rows = [["chosen sizes", "", *[_mark(ledger) for ledger in ledgers]]]
+        for title, change, results in attempts:
+            rows.append([title, change, *[_mark(ledger) for ledger in results]])
+        lines += table(["attempt", "change", *names], rows)
+        lines.append("")
+
     missed = [ledger for ledger in ledgers if not ledger.passed]
     lines += ["## Misses", ""]
     if missed:
-        lines += ["These ledgers miss their targets with the topology and sizes above. They stay missed "
-                  "until the design changes, and no target is eased.", ""]
+        lines += ["These ledgers miss their targets with the topology and sizes above. They stay missed until "
+                  "the design changes, and no target is eased.", ""]
         lines += [f"- {ledger.name}: worst {_format(ledger.worst)} at {ledger.worst_where} ({ledger.target})"
                   for ledger in missed]
     else:
         lines.append("Every ledger meets its target.")
     lines.append("")
     return "\n".join(lines)
+
+
+def _mark(ledger):
+    return f"{_format(ledger.worst)}{' *' if ledger.passed else ''}"

@@ -29,14 +29,17 @@ The machine must have Magic, Netgen and ngspice on the PATH, the sky130A PDK und
 | `mirror_n_2to1` | `mirror` | nfet_01v8 2:1 mirror of W = 2 um, L = 1 um units, output, input, output in one row with end dummies, in a p-tap ring |
 | `mirror_p_2to1` | `mirror` | the pfet_01v8 2:1 mirror, in an n-well with an n-tap ring |
 | `mirror_n_two_outputs` | `mirror` | nfet_01v8 mirror with two 2:1 outputs |
-| `quad_loop` | `quad` | the multiplier's loop quad (M1, M2a, M3a, M4a of the sizing table) |
-| `fvf_x1`, `fvf_x2` | `fvf` | the feedback nfet and the pfet drain bias of the followers M1 and M2, with the follower left to the block |
-| `fvf_x1_follower` | `fvf` | the same cell with the follower M1 drawn in, for use outside a squarer |
-| `mirror_output`, `mirror_inverter` | `mirror` | the squarer output copies and the output inverter |
-| `mirror_ix`, `mirror_ix_inversion`, `mirror_iy`, `mirror_iy_inversion` | `mirror` | the input stage's copies and inversions |
-| `mirror_reference` | `mirror` | the pfet reference and its DC copies |
+| `quad_loop` | `quad` | the loop quad of squarer a (m1a, m2a, m3a and m4a of the sizing table), nfet_01v8 units of W = 1 um, L = 4 um, two each for M1 and M2 and four each for M3 and M4, common-centroid in one row |
+| `fvf_x1`, `fvf_x2` | `fvf` | the feedback nfet (m5a, m6a) and the pfet drain feed (pf1a, pf2a) of the followers M1 and M2, with the follower left to the block. The feedback gate is tied to the follower's drain, and the level shift (m7a, m8a with its bias n7a, n8a) is not drawn |
+| `fvf_x1_follower` | `fvf` | `fvf_x1` with the follower m1a drawn in, for use outside a squarer |
+| `mirror_closure` | `mirror` | the closure diode mda of squarer a with its copy mca into h and the output copy moa |
+| `mirror_inverter` | `mirror` | the output inverter, ni with its 2:1 copy nic, the input's drain on `in_drain` |
+| `mirror_pull_x` | `mirror` | the pull half ndx of pin ix with its copies ndix, ndcx0 and ndcx1, the input's drain on `in_drain` |
+| `mirror_pull_x_inversion` | `mirror` | the pfet diode mpnx of the inverted pull half with its copies mpcx0 and mpcx1, the input's drain on `in_drain` |
+| `mirror_push_x_inversion` | `mirror` | the nfet diode mnpx of the inverted push half with its copies mncx0 and mncx1, the input's drain on `in_drain` |
+| `mirror_reference` | `mirror` | the pfet reference mrp with the DC feeds pf1, pf2, pfh and pfd of both squarers, the input's drain on `in_drain` |
 
-The instances are listed in `design/primitives.toml`. The cells from `quad_loop` on are drawn at exactly the sizes of the devices that they name in the multiplier's sizing table. An fvf cell holds its nfets in a p-tap ring and its pfets in an n-well with an n-tap ring, and joins the two on metal3. A mirror's input units are diode-connected over the gate, and its units are placed common-centroid wherever at most one device has an odd unit count. For every cell the build also types out an xschem symbol into `build/xschem/symbols/`, which the testbenches under `xschem/` use. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
+The instances are listed in `design/primitives.toml`. The cells from `quad_loop` on are drawn at exactly the sizes of the devices that they name in the multiplier's sizing table. An fvf cell holds its nfets in a p-tap ring and its pfets in an n-well with an n-tap ring, and joins the two on metal3. A mirror's input units are diode-connected over the gate, unless the sizing table closes the input through a cascode, in which case its drain is a port of its own. Units are placed common-centroid wherever at most one device has an odd unit count. With more odd counts the row is mirrored about its middle, and the group lists only the devices that then share the centre. For every cell the build also types out an xschem symbol into `build/xschem/symbols/`, which the testbenches under `xschem/` use. Each unit of a matched device is its own instance, named `DEVICE_K` (`m1_0`, `m1_1`) and dummies `dummy_K`, so that the GDS carries the names in property 61. Dummies have gate, source and drain tied to the ring.
 
 ## Benches
 
@@ -44,15 +47,15 @@ The instances are listed in `design/primitives.toml`. The cells from `quad_loop`
 |---|---|---|---|
 | `mirror` | `signoff/primitives.toml` | `mirror.ratio_error_pct` of the nfet and the pfet 2:1 mirror, 10 uA into the input, both drains at the input's voltage | `xschem/tb_mirror.sch`, with `lazcell.measure mirror` as its post script |
 | `quad` | `signoff/primitives.toml` | `quad.loop_mismatch_mv` of `quad_loop`, VGS1 + VGS2 - VGS3 - VGS4 with each device diode-connected at 10 uA and its source grounded, over 40 mismatch samples | `xschem/tb_quad.sch`, with `lazcell.measure quad` |
-| `fvf` | `signoff/primitives.toml` | `fvf.resistance_ohm` at the source node x1 of the follower M1 of `quad_loop` over `fvf_x1`, joined as in the squarer, with M5 at 20 uA | `xschem/tb_fvf.sch`, with `lazcell.measure fvf`, which takes the small-signal conductances from two ac runs |
+| `fvf` | `signoff/primitives.toml` | `fvf.resistance_ohm` at the source node x1 of the follower M1 of `quad_loop` over `fvf_x1`, joined as in the squarer, with M1 at 2.5 uA, M5 at 7.5 uA and the gate of M1 at 1.0 V | `xschem/tb_fvf.sch`, with `lazcell.measure fvf`, which takes the small-signal conductances from two ac runs |
 
 The primitives are extracted with wire resistance, so the drop along a mirror's source rail shows in its ratio.
 
 ## Hand analysis
 
-`make analysis` runs `lazcell.analysis`, which derives the squarer law with sympy, extracts square-law device parameters of the kit at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run.
+`make analysis` runs `lazcell.analysis`. It derives the squarer law with sympy, measures every unit device of the block at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run. The report also holds the attempts that were run against the missed ledgers, each with every ledger's worst figure.
 
-The present sizing meets the inversion, body-effect and dead-zone ledgers and misses the headroom, offset, pole, branch-current, input-shift and gate-area ledgers. The report gives the numbers and the device or node that sets each.
+The squarers run at half scale with a class-AB input stage. The present sizing meets the body-effect, gain-over-temperature, dead-zone, delay and supply ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, input-shift, pole, loop and gate-area ledgers. The report gives the numbers and the device or node that sets each. Three of its figures are compared with ngspice runs of the same devices by `tests/test_analysis.py`: the squarer law, the inverter node's pole, and the delays of the two output paths.
 
 ## Layout checks
 
