@@ -101,22 +101,22 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - The error of a copy is gm·ΔVT, and gm goes with the square root of the mobility. An Iin error nulled at 27 °C therefore returns about 21 % larger at −40 °C and 19 % smaller at 125 °C. With an untrimmed sigma of 0.28 to 0.52 uA, the worst of 20 samples at ss_125 or ff_m40 still holds 2 to 4 % of nonlinearity after the trim, and a row run only at tt_27 cannot see it.
      - The mismatch ledger gives the residual of a trim made at 27 °C at −40 and 125 °C for every process, and the input path is sized so that the residual of the worst sample stays within 20 % of the row. The row for nonlinearity over mismatch names all eleven corners. Every bench prints the temperature at which it searched and the one at which it measured.
-     - The mismatch ledger, checked against trimmed samples at ss_125, and the row nonlinearity_mismatch_all (neither built yet).
+     - The trim residual and nonlinearity-over-mismatch ledgers of the hand analysis, which trim at 27 °C and measure at all eleven corners, and ``tests/test_mismatch_sim.py``, which trims four fixed-seed samples at 27 °C by the search and sweeps them at ss_125. The row nonlinearity_mismatch_all comes with the dc bench (not built yet).
    * - DR19
      - high
      - The error of a copy grows with its current, and a trim nulls only the constant part. In a class-AB stage with 1.7 uA quiescent, Ix = −5 uA drives one half of a pair to 0.5 uA and the other to 5.5 uA. The mean of the two currents injected into a squarer reaches ``out`` at full weight and leaves a term even in Ix of about 0.5 % of full scale for each sigma.
      - The mismatch ledger carries the error of each copy at zero input and at the edges of the grid, removes the part that a constant can null, and budgets what is left.
-     - The mismatch ledger, and the row nonlinearity_mismatch_all over the whole grid (neither built yet).
+     - The trim residual ledger, which prints each copy's error at the grid's edges, and the nonlinearity-over-mismatch ledger over the whole grid. The row nonlinearity_mismatch_all comes with the dc bench (not built yet).
    * - DR20
      - high
      - A DAC that injects 2e into one input node moves Iin by e and the output of the squarer by e as well. The trims then add 0.4 to 0.7 uA of sigma at ``out``, the output trim runs out of range, and a DAC that sources current can push the output into the dead zone.
      - Every bit of an input DAC steers its current between the two input nodes of the squarer, so the current into the squarer is the same at every code. A DC-only sink from the shared reference removes the fixed half. Ranges are given as shifts of Iin, the error of each DAC at its extreme codes enters the offset and dead-zone ledgers, and ``trim_out`` is searched last.
-     - The dead-zone ledger of the hand analysis. The DACs' error at their extreme codes is added to it and to the offset ledger once the trims are sized, and the offset row with the trims in place comes with the offset bench (neither built yet).
+     - The dead-zone ledger of the hand analysis, which carries each squarer's DACs at full code at 3 sigma, and the offset ledger, which measures with the codes and the DACs' own drift. The offset row with the trims in place comes with the offset bench (not built yet).
    * - DR21
      - high
      - With a range of ±1.6 uA and a step of 0.01 uA, the top bit of a DAC at L = 1 um has a sigma of about ten steps. A code computed from a few dc points with the nominal step then lands about 0.1 uA off, which is 2 % of full scale. A search with ``alterparam`` needs a ``reset`` for every code and can break the CI budget.
      - The DAC is sized for its integral error, either with the top bits matched to the rest within one step at 3 sigma or with unary upper segments. The search measures after each code and keeps the best, and it sets codes with ``alter`` on the trim sources. The box is estimated in the area ledger from the footprints, rings and tap strips.
-     - The tests of the trim search on a synthetic block and the trims' sizing (neither built yet), and the run time of each configuration, which ``.ci/run`` prints. The box estimate is part of the gate-area ledger of the hand analysis.
+     - The trims ledger of the hand analysis, which sizes each DAC with bits no larger than the bits below them plus one step at 3 sigma, and ``tests/test_budget.py``, which holds the gap rule, a bit error found by its measured weight, and targets just inside and past the range. The search in the benches and the run time of each configuration come with the dc bench (not built yet). The box estimate is part of the gate-area ledger.
    * - DR22
      - medium
      - Before any trim, the class-AB candidate drew 138 to 140 uA and the class-A candidate 147 to 149 uA, against a branch target of 135 uA. Steering DACs sized for ±4 sigma add 2 to 4 uA each, which takes class A over the 150 uA row.
@@ -131,27 +131,27 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - high
      - A balance trim fed from the shared reference and added to an output path adds only a constant. A multiplying DAC on a signal node instead carries 0.3 nA steps and a capacitance that changes with the code, which breaks the delay match.
      - ``trim_bal`` adds a DAC current to the feeds of squarer b's M1 and M2, for a gain of about −ΔI/IB (10 nA for a step of 0.1 %), and the same current to the squarer's DC-only IB removal. Every node it touches is a DC node. The gain mismatch between the squarers is part of the mismatch ledger, and the range of the trim is set as a ratio at 4 sigma.
-     - The mismatch ledger and the row nonlinearity_mismatch_all (neither built yet).
+     - The untrimmed mismatch ledger, which prints the gain mismatch between the squarers, and the trims ledger, which sets the range of ``trim_bal`` at 4 sigma. The row nonlinearity_mismatch_all comes with the dc bench (not built yet).
    * - DR25
      - high
      - With four emulated trims, the core alone already reached 1.56 to 1.63 % in the worst of 20 samples, against a ceiling of 1.6 %. The worst of 220 runs lies near 2.8 sigma rather than 1.9, so the budget for nonlinearity over mismatch does not close on the plan's own figures.
      - Before any sizing, the row is set out as a budget in which the core's systematic error, the core's trimmed residual with drift, the input path and the DAC steps add up to 1.6 % at 2.8 sigma. The core's share is split into its systematic and random parts, and the larger is cut first. Spreads are calibrated as threshold and β terms at the sizes in use and checked against at least 40 samples. A row that analysis and three attempts show to be out of reach stands with its best figure.
-     - The mismatch ledger (not built yet), and three recorded attempts if the row stays open.
+     - The nonlinearity-over-mismatch ledger with its shares, the calibration checked against 48 samples of one mirror of each type, and the attempts of the hand-analysis report. The budget does not close, and the best attempt's figure stands in ``signoff/pending``.
    * - DR26
      - high
      - Half scale saves supply current, but after the 2:1 restore every uA of Iin error counts twice at ``out``, while copies at half current lose only 1/√2 of their sigma. This spends margin that the budget of DR25 does not have. Four DACs at 2 to 4 uA each take the candidates to 183 to 204 uA.
      - The ledgers of supply, mismatch and poles are solved as one. Current is saved first in branches that carry no signal and by drawing fewer copies from vdd. Half scale is used only where all three ledgers close at ss_125, sf_125 and ff_m40.
-     - The branch ledger of the hand analysis with every trim at full current, and its poles and damping ledger. The mismatch ledger and the supply row, which comes with the dc bench, are not built yet.
+     - The branch ledger of the hand analysis with every trim at full current, its poles and damping ledger and its mismatch ledgers. The supply row comes with the dc bench (not built yet).
    * - DR27
      - medium
      - Nulling the x and y feedthrough slopes one after the other does not converge, because the slopes follow the sum and the difference of the two squarers' errors. With e_a = 0.3 uA and e_b = 0.1 uA the search ends at 0.1 and −0.1 uA, which is 2 % each. Measuring every code costs about 2,700 operating points for each run, or about 11 core-hours over 750 runs.
      - Each trim is searched against a figure that only it moves: the odd part along Ix = Iy for ``trim_a``, the odd part along Ix = −Iy for ``trim_b``, the even part for ``trim_bal`` and Iout(0, 0) for ``trim_out``. The weight of each bit is measured once, the code is computed from the weights, and the best of a few codes is kept, all at a fixed count of operating points. When the search lands, its run prints that count times the time of one operating point and sets it against the CI budget.
-     - The tests of the trim search on a synthetic block (not built yet), and the run time of each configuration, which ``.ci/run`` prints.
+     - The hand analysis runs this search, each trim against its own figure with measured bit weights, and ``tests/test_budget.py`` holds each trim's figure against a hand calculation with the other figures unmoved. The search in the benches and its count of operating points come with the dc bench (not built yet).
    * - R2-1
      - high
      - Mismatch that shifts a squarer's Iin barely shows in the offset row but breaks the nonlinearity. A 1 % error on a 10 uA copy shifts Iin1 by 0.1 uA. The output moves by only 0.00025 uA at zero inputs, but by (10.1² − 10²)/40 ≈ 0.05 uA at Ix = Iy = 5 uA, which is 2 % of full scale. The error is linear in Ix + Iy, so the gain fit cannot absorb it. The binding nonlinearity row runs without mismatch, and the mismatch row is a stretch row at tt_27 only.
      - The hand analysis gets an Iin-shift ledger that gives the sigma of the shift and the nonlinearity it causes at every corner, before sizing. The multiplier configuration gets a binding row of the project's own that holds the nonlinearity within 2 % over mismatch samples at every corner.
-     - The Iin-shift ledger of the hand analysis, which predicts 8 % at 3 sigma at ff_m40 and so confirms the case. The project's mismatch nonlinearity row is not built yet and is listed in ``signoff/pending``.
+     - The mismatch ledgers of the hand analysis, which replace the Iin-shift ledger and confirm the case: the untrimmed sigma of each Iin error is about 0.3 uA at ff_m40. The project's mismatch nonlinearity row is not built yet and is listed in ``signoff/pending``.
    * - R2-2
      - high
      - The startup row can pass a bias cell that never starts. If the beta multiplier stays in its zero-current state, IB sits at a leakage level that is also its final value, so settle_us reads about 1 us and passes. An operating point may still land on the live state, and the reference row then reads 10 uA.

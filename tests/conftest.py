@@ -1,8 +1,12 @@
+import os
+import re
 import shlex
 import shutil
 import subprocess
 import tomllib
 from pathlib import Path
+
+from lazcell.analysis import netlist
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -31,3 +35,27 @@ def bench_post(name):
     [post] = [bench["post"] for bench in benches if bench["name"] == name]
     words = shlex.split(post)
     return words[words.index("lazcell.measure") + 1:]
+
+
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def run_deck(folder, section, temp, body, control, seed=None):
+    """Run one deck of the block's devices in its own folder, one thread; control prints the results."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {folder.name}"] + ([f".option seed={seed}"] if seed is not None else [])
+    lines += [f'.lib "{library}" {section}', f".temp {temp:g}", body, ".control", "set num_threads=1",
+              *control, ".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
+    assert completed.returncode == 0, completed.stdout[-2000:]
+    return folder
+
+
+def flat(parts):
+    """Instances of the block's devices with vss written as ground."""
+    return re.sub(r" vss( |$)", r" 0\1", "\n".join(netlist.instances(parts)), flags=re.M)

@@ -1,8 +1,4 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -10,12 +6,13 @@ import numpy
 import pytest
 
 from lazcell.analysis import __main__ as analysis
-from lazcell.analysis import design, devices, ledgers, netlist
+from lazcell.analysis import budget, design, devices, ledgers, mismatch, netlist
 from lazcell.analysis.design import IB_LOOP, RESTORE, STANDING, UNIT
 from lazcell.analysis.ledgers import Ledger, LedgerError, judge, judge_range, pick_worst
 
+from conftest import flat, run_deck
+
 LIMITS = "signoff/multiplier.limits.toml"
-KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 @pytest.fixture(scope="module")
@@ -34,10 +31,24 @@ def corner_of(table, name):
 
 
 @pytest.fixture(scope="module")
-def results(table):
+def calibrations(table):
+    return mismatch.calibrate(table, design.all_parts(), LIMITS, "build")
+
+
+@pytest.fixture(scope="module")
+def evaluated(table, calibrations):
     limits = tomllib.loads(Path(LIMITS).read_text())
-    found = ledgers.all_ledgers(table, limits, design.DEVICES, analysis.footprints("build/footprints"))
-    return {ledger.name: ledger for ledger in found}
+    return analysis.evaluate(table, limits, calibrations, design.DEVICES, analysis.footprints("build/footprints"))
+
+
+@pytest.fixture(scope="module")
+def results(evaluated):
+    return {ledger.name: ledger for ledger in evaluated[0]}
+
+
+@pytest.fixture(scope="module")
+def trims(evaluated):
+    return evaluated[1]
 
 
 # committed files
@@ -155,9 +166,11 @@ def test_empty_ledger_fails():
 
 
 def test_supply_picks_the_worst_grid_point():
-    supply = ledgers.supply_ledger()
-    worst = max(sum(design.supply_branches(ix, iy).values()) for ix in design.GRID for iy in design.GRID)
+    trims = [design.Trim("trim_x", 4, 0.01, "uA", 2.5, 1.0, "test trim")]
+    supply = ledgers.supply_ledger(trims)
+    worst = max(sum(design.supply_branches(ix, iy, trims).values()) for ix in design.GRID for iy in design.GRID)
     assert supply.worst == worst
+    assert supply.worst == pytest.approx(ledgers.supply_ledger(()).worst + 2.5)
 
 
 def test_edge_of_conduction():
@@ -203,8 +216,6 @@ def test_area_needs_footprints(table):
 @pytest.mark.parametrize("ledger, dropped", [
     (ledgers.pole_ledger, "ss_125"),
     (ledgers.pole_ledger, "sf_125"),
-    (ledgers.offset_ledger, "ff_m40"),
-    (ledgers.offset_ledger, "ss_m40"),
 ])
 def test_ledger_corner_missing_from_limits_fails(table, ledger, dropped):
     ledger(corner_list(table))
@@ -243,7 +254,7 @@ def row_of(ledger, *keys):
     return row
 
 
-def headroom_by_hand(table, results):
+def headroom_by_hand(table, results, calibrations, trims):
     # the cascode of d3's feed at ff_125 and zero input: its source sits one VSG (with the well's pull)
     # above vcp, d3 one closure VSG below vdd, and it saturates at its overdrive over 1.2
     corner = "ff_125"
@@ -258,7 +269,7 @@ def headroom_by_hand(table, results):
     return figure, margin, 0.02
 
 
-def inversion_by_hand(table, results):
+def inversion_by_hand(table, results, calibrations, trims):
     # m3a at the edge, I3 = IB/2 - Iin + Iin^2/(2 IB), against the specific current 2 n kp W/L UT^2
     part = design.device("m3a")
     edge = design.INPUT_RANGE
@@ -267,20 +278,20 @@ def inversion_by_hand(table, results):
     return row_of(results["inversion"], "tt_27", "m3a")[3], current / specific, 0.05
 
 
-def law_by_hand(table, results):
+def law_by_hand(table, results, calibrations, trims):
     # the square law of equation (11) at the edge: IO = Iin^2/(4 IB/2), which the loop must give within 15 %
     row = row_of(results["square law"], "tt_27")
     return row[1], design.INPUT_RANGE ** 2 / (4 * IB_LOOP), 0.15 * row[3]
 
 
-def gain_by_hand(table, results):
+def gain_by_hand(table, results, calibrations, trims):
     # out = 2 (IO_a - IO_b) with IO = ((Ix + Iy)/2)^2/(2 IB) gives exactly Ix Iy/IB, so every quadrant
     # gain must be one within 15 % at the cold typical corner
     row = row_of(results["gain over temperature"], "tt_m40")
     return sum(row[1:5]) / 4, 1.0, 0.15
 
 
-def feedthrough_by_hand(table, results):
+def feedthrough_by_hand(table, results, calibrations, trims):
     # Iin error of squarer a at tt_27 and zero input: its copy mc into h works at VSD = vdd - h while
     # the diode md sits at its own VSG, so mc gives lambda times the difference more, and half of that
     # extra current shifts Iin. The feeds of h and d3 share one cascode level and leave nothing.
@@ -291,33 +302,73 @@ def feedthrough_by_hand(table, results):
     return row_of(results["linear feedthrough"], "tt_27")[1], extra / 2, 0.002
 
 
-def offset_by_hand(table, results):
-    # output copies at ff_m40: moa at twice the standing current, mob and nic restored by two, each
-    # against its diode by the area law at the gm/ID of the diode table
-    def copy(name, current):
-        part = design.device(name)
-        sigma_v = devices.AVT[part.kind] * 1e-3 / math.sqrt(part.width * part.l)
-        return gm(table, "ff_m40", name, current) / (current * 1e-6) * sigma_v * math.sqrt(2) * current
-
-    hand = math.sqrt(copy("moa", RESTORE * STANDING) ** 2 + (RESTORE * copy("mob", STANDING)) ** 2
-                     + copy("nic", RESTORE * STANDING) ** 2)
-    return row_of(results["offset"], "ff_m40")[2], hand, 0.05 * hand
+def copy_sigma(table, calibrations, name, current, corner="tt_27"):
+    """Relative current sigma of one device alone, from its size's calibrated coefficients."""
+    part = design.device(name)
+    avt, abeta = calibrations[part.kind].coefficients(devices.size_key(part.kind, part.w, part.l))
+    ratio = gm(table, corner, name, current) / (current * 1e-6)
+    return math.sqrt((ratio * avt * 1e-3) ** 2 + (abeta * 1e-2) ** 2) / math.sqrt(part.area)
 
 
-def dead_zone_by_hand(table, results):
-    # least output = standing + systematic - 3 sigma, with the row's own terms
-    row = row_of(results["dead zone"], "tt_27")
-    return row[4], STANDING + row[2] - row[3], 1e-9
+def pairs_by_hand(table, results, calibrations, trims):
+    # mob alone moves out by twice its error on the standing current of squarer b
+    hand = 1e3 * RESTORE * STANDING * copy_sigma(table, calibrations, "mob", STANDING)
+    return row_of(results["mismatch pairs"], "mob")[6], hand, 0.08 * hand
 
 
-def input_shift_by_hand(table, results):
-    # a shift d of a squarer's Iin at the edge moves its IO by Iin d/(2 IB/2), and out by twice that
-    row = row_of(results["input shift"], "ff_m40")
-    edge = design.INPUT_RANGE
-    return row[3], 100 * RESTORE * edge * 3 * row[1] / (2 * IB_LOOP) / 2.5, 1e-6
+def untrimmed_by_hand(table, results, calibrations, trims):
+    # the squarers' gain ratio at tt_27: the output copies and their diodes, the followers' feeds over the
+    # loop bias, and the loop thresholds through the followers' gm over the bias
+    output = {"moa": 2 * STANDING, "mda": STANDING, "mob": STANDING, "mdb": STANDING, "nic": 2 * STANDING,
+              "ni": STANDING}
+    variance = sum(copy_sigma(table, calibrations, name, current) ** 2 for name, current in output.items())
+    half = IB_LOOP / 2
+    for name in ("pf1a", "pf2a", "pf1b", "pf2b"):
+        variance += (half / IB_LOOP * copy_sigma(table, calibrations, name, half)) ** 2
+    loop_gm = gm(table, "tt_27", "m1a", half) * 1e6
+    for tag in "ab":
+        for index in range(1, 5):
+            part = design.device(f"m{index}{tag}")
+            avt, abeta = calibrations["nfet"].coefficients(devices.size_key("nfet", part.w, part.l))
+            variance += (loop_gm * avt * 1e-3 / math.sqrt(part.area) / IB_LOOP) ** 2
+            variance += (abeta * 1e-2 / math.sqrt(part.area) / 2) ** 2
+    hand = 100 * math.sqrt(variance)
+    return row_of(results["untrimmed mismatch"], "tt_27")[6], hand, 0.12 * hand
 
 
-def pole_by_hand(table, results):
+def trims_by_hand(table, results, calibrations, trims):
+    # trim_out nulls Iout at zero input, so its sigma is the untrimmed sigma of Iout there (worst process
+    # against the typical corner)
+    hand = row_of(results["untrimmed mismatch"], "tt_27")[1]
+    return row_of(results["trims"], "trim_out")[2], hand, 0.15 * hand
+
+
+def residual_by_hand(table, results, calibrations, trims):
+    # half the input trims' step; the residual itself is held against trimmed runs in tests/test_mismatch_sim.py
+    return row_of(results["trim residual"], "ss_125")[4], 1e3 * budget.STEPS["a"] / 2, 1e-9
+
+
+def offset_by_hand(table, results, calibrations, trims):
+    # at tt_27 the search nulls Iout at zero input to within the offset trim's step, which leaves a
+    # uniform error of step/sqrt(12)
+    hand = budget.STEPS["out"] / math.sqrt(12)
+    return row_of(results["offset"], "tt_27")[2], hand, 0.25 * hand
+
+
+def budget_by_hand(table, results, calibrations, trims):
+    # half steps of both input trims and of the balance trim: T Iy/5 + D (Ix^2 + Iy^2)/200 after the fit,
+    # T + D/4 at the grid's corner
+    step = budget.STEPS["a"] / 2
+    return row_of(results["nonlinearity over mismatch"], "tt_27")[4], 100 * (step + step / 4) / 2.5, 1e-3
+
+
+def dead_zone_by_hand(table, results, calibrations, trims):
+    # least output = standing + systematic + random - DACs, with the row's own terms
+    row = row_of(results["dead zone"], "tt_27", "a")
+    return row[6], STANDING + row[3] + row[4] - row[5], 1e-9
+
+
+def pole_by_hand(table, results, calibrations, trims):
     # the inverter diode at ss_125 and the ac bias: gm of ni at squarer b's closure current over the
     # gates of ni and nic and 1 fF per um of the drains of kni and mob
     corner = corner_of(table, "ss_125")
@@ -330,7 +381,7 @@ def pole_by_hand(table, results):
     return row_of(results["poles"], "ss_125", "ni")[2], pole, 0.05 * pole
 
 
-def loops_by_hand(table, results):
+def loops_by_hand(table, results, calibrations, trims):
     # squarer b's closure at sf_125: the loop gain is gm3/gm4 at the ac bias, I3 = IB/2 + IO + 2.5 and
     # I4 = IB/2 + IO - 2.5 with IO = 2.5^2/(2 IB)
     io = 2.5 ** 2 / (4 * IB_LOOP)
@@ -338,7 +389,7 @@ def loops_by_hand(table, results):
     return row_of(results["loops"], "sf_125", "closure b")[2], hand, 0.02 * hand
 
 
-def delay_by_hand(table, results):
+def delay_by_hand(table, results, calibrations, trims):
     # each path's delay is the sum of 1/(2 pi p) over its nodes, so the difference follows the rows of poles
     poles = {row[1]: row[2] for row in results["poles"].rows if row[0] == "sf_125"}
     tau = lambda node: 1e3 / (2 * math.pi * poles[node])
@@ -346,7 +397,7 @@ def delay_by_hand(table, results):
     return row_of(results["delay"], "sf_125")[3], difference, 1e-6
 
 
-def supply_by_hand(table, results):
+def supply_by_hand(table, results, calibrations, trims):
     # at Ix = Iy = -5 uA: the bench's IB, ten reference-side units, four follower feeds and four shifts at
     # 2.5 uA, four feeds of 3.75 uA, the closures and their output copies, both input stages at full
     # push, and the trims
@@ -356,17 +407,17 @@ def supply_by_hand(table, results):
     total = 10 + 10 * UNIT + 4 * 2.5 + 4 * 2.5 + 4 * 3.75
     total += 2 * closures["a"] + 2 * closures["b"] + RESTORE * closures["a"] + closures["b"]
     total += 2 * (UNIT + (push + 2.5) * 2.5 + pull / 2 * 3)
-    total += sum(trim.full_ua for trim in design.TRIMS)
-    figure = sum(design.supply_branches(-5.0, -5.0).values())
+    total += sum(trim.full_ua for trim in trims)
+    figure = sum(design.supply_branches(-5.0, -5.0, trims).values())
     return figure, total, 0.01
 
 
-def gate_area_by_hand(table, results):
-    total = sum(part.w * part.units * part.l for part in design.DEVICES) + sum(trim.gate_um2 for trim in design.TRIMS)
+def gate_area_by_hand(table, results, calibrations, trims):
+    total = sum(part.w * part.units * part.l for part in design.DEVICES) + sum(trim.gate_um2 for trim in trims)
     return row_of(results["gate area"], "all")[1], total, 1e-6
 
 
-def body_by_hand(table, results):
+def body_by_hand(table, results, calibrations, trims):
     # m1 and m4 share x1 and m2 and m3 share x2, all four of one unit, so the shifts cancel
     return row_of(results["body"], "tt_27", "+0")[4], 0.0, 1e-6
 
@@ -377,9 +428,13 @@ HAND = {
     "square law": law_by_hand,
     "gain over temperature": gain_by_hand,
     "linear feedthrough": feedthrough_by_hand,
+    "mismatch pairs": pairs_by_hand,
+    "untrimmed mismatch": untrimmed_by_hand,
+    "trims": trims_by_hand,
+    "trim residual": residual_by_hand,
     "offset": offset_by_hand,
+    "nonlinearity over mismatch": budget_by_hand,
     "dead zone": dead_zone_by_hand,
-    "input shift": input_shift_by_hand,
     "poles": pole_by_hand,
     "loops": loops_by_hand,
     "delay": delay_by_hand,
@@ -394,8 +449,8 @@ def test_every_ledger_has_a_hand_calculation(results):
 
 
 @pytest.mark.parametrize("kind", list(HAND))
-def test_ledger_figure_by_hand(kind, table, results):
-    figure, hand, tolerance = HAND[kind](table, results)
+def test_ledger_figure_by_hand(kind, table, results, calibrations, trims):
+    figure, hand, tolerance = HAND[kind](table, results, calibrations, trims)
     agrees = abs(figure - hand) <= tolerance
     if kind in MISSES:
         print(f"listed miss, {kind}: ledger {figure:.4g}, hand {hand:.4g} ({MISSES[kind]})")
@@ -408,21 +463,7 @@ def test_ledger_figure_by_hand(kind, table, results):
 
 def simulate(folder, corner, body, control):
     """Run a deck of the block's devices at one corner in its own folder; control prints name = value lines."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = "\n".join([f"* {folder.name}", f'.lib "{library}" {corner.name.split("_")[0]}',
-                      f".temp {corner.temp:g}", body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
-    (folder / "deck.sp").write_text(deck)
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                               env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=300)
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    return folder
-
-
-def flat(parts):
-    return re.sub(r" vss( |$)", r" 0\1", "\n".join(netlist.instances(parts)), flags=re.M)
+    return run_deck(folder, corner.name.split("_")[0], corner.temp, body, control)
 
 
 def squarer_law(tmp_path, corner):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from lazcell.analysis import design, devices
-from lazcell.analysis.devices import DeviceError, Run, at, extract, load, mismatch_sigma_mv, size_key
+from lazcell.analysis.devices import DeviceError, Run, at, extract, load, size_key
 
 CORNERS = Path(__file__).parents[1] / "signoff" / "multiplier.limits.toml"
 
@@ -199,10 +199,3 @@ def test_result_file_strict(tmp_path):
     path.write_text("vgs_1_10 = 7.8e-01\n")
     with pytest.raises(DeviceError, match="missing cgg_1"):
         devices.read_results(path, ("vgs_1_10", "cgg_1"))
-
-
-# mismatch
-
-def test_mismatch_area_law():
-    assert mismatch_sigma_mv("nfet", 2, 2) == 1.7
-    assert mismatch_sigma_mv("pfet", 1, 4) == pytest.approx(2.95)

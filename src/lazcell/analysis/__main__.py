@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from .. import footprint
-from . import design, devices, ledgers, report
+from . import budget, design, devices, ledgers, mismatch, report
 
 
 def footprints(cache):
@@ -23,15 +23,26 @@ def run(design_dir, doc_dir, build="build", limits_file="signoff/multiplier.limi
     variants = [(title, change, design.build(sizes, cascoded))
                 for title, change, sizes, cascoded in design.ATTEMPTS] if attempts else []
     table = devices.extract(design.all_parts(), limits_file, build)
+    calibrations = mismatch.calibrate(table, design.all_parts(), limits_file, build)
     area = footprints(str(Path(build) / "footprints"))
-    results = ledgers.all_ledgers(table, limits, design.DEVICES, area)
-    recorded = [(title, change, ledgers.all_ledgers(table, limits, built, area)) for title, change, built in variants]
+    results, trims = evaluate(table, limits, calibrations, design.DEVICES, area)
+    recorded = [(title, change, evaluate(table, limits, calibrations, built, area)[0])
+                for title, change, built in variants]
     design_dir, doc_dir = Path(design_dir), Path(doc_dir)
     design_dir.mkdir(parents=True, exist_ok=True)
     doc_dir.mkdir(parents=True, exist_ok=True)
-    (design_dir / "sizing.toml").write_text(report.sizing_toml())
-    (doc_dir / "hand-analysis.md").write_text(report.render(results, table, limits, recorded))
+    (design_dir / "sizing.toml").write_text(report.sizing_toml(trims))
+    (doc_dir / "hand-analysis.md").write_text(report.render(results, table, limits, recorded, calibrations, trims))
     return results
+
+
+def evaluate(table, limits, calibrations, devices_, area):
+    """Every ledger of one set of devices, with the trims that its mismatch ledger sizes."""
+    corners = ledgers.corner_list(table, limits, devices_)
+    study = budget.Study(table, corners, calibrations, devices_)
+    trims = budget.trims(study)
+    found = ledgers.all_ledgers(table, limits, devices_, area, trims, budget.mismatch_ledgers(study), corners)
+    return found, trims
 
 
 def main(argv=None):

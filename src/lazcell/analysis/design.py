@@ -72,6 +72,10 @@ SIZES = {
     "bias_vcq": ("pfet", 0.42, 2.0),
     "bias_vbp": ("pfet", 0.42, 6.0),
     "bias_vck": ("pfet", 0.42, 6.0),
+    "dac": ("pfet", 0.42, 2.0),             # trim DAC unit, one step, in weak inversion
+    "dac_coarse": ("pfet", 0.42, 2.0),      # the same unit at sixteen steps, on its own gate line
+    "dac_sink": ("nfet", 0.42, 1.0),        # unit of the DC sinks that remove a DAC's fixed half
+    "dac_switch": ("pfet", 0.42, 0.15),
 }
 
 
@@ -234,15 +238,32 @@ ATTEMPTS = [
      {"pin": ("nfet", 2.0, 2.0), "fvf": ("pfet", 4.0, 1.0)}, False),
     ("slower feedback, faster shift", "feedback unit W = 6 um, shift unit 8 x 0.5 um",
      {"feedback": ("nfet", 6.0, 0.5), "shift": ("nfet", 8.0, 0.5)}, False),
+    ("input units at the bandwidth's edge", "pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um",
+     {"pin": ("nfet", 1.5, 1.5), "fvf": ("pfet", 4.0, 0.75)}, False),
+    ("larger closure mirrors", "closure unit 4 x 2 um, inverter unit 4 x 2 um",
+     {"closure": ("pfet", 4.0, 2.0), "inverter": ("nfet", 4.0, 2.0)}, False),
+    ("larger input units and closure mirrors", "pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and "
+     "inverter units 4 x 2 um", {"pin": ("nfet", 2.0, 2.0), "fvf": ("pfet", 4.0, 1.0),
+                                 "closure": ("pfet", 4.0, 2.0), "inverter": ("nfet", 4.0, 2.0)}, False),
+    ("longer input units and closure mirrors", "pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and "
+     "inverter units 4 x 4 um", {"pin": ("nfet", 2.0, 4.0), "fvf": ("pfet", 4.0, 2.0),
+                                 "closure": ("pfet", 4.0, 4.0), "inverter": ("nfet", 4.0, 4.0)}, False),
 ]
 
 
+def dac_units():
+    """One unit of each trim DAC size, for the device table and the mismatch calibration."""
+    return [unit(f"dac_{size}", size, 1, "trim", "t", "t", VDD if SIZES[size][0] == "pfet" else VSS, "trim DAC unit")
+            for size in ("dac", "dac_coarse", "dac_sink", "dac_switch")]
+
+
 def all_parts():
-    """The chosen devices and every attempt's, which one device table covers."""
-    return list(DEVICES) + [part for _, _, sizes, cascoded in ATTEMPTS for part in build(sizes, cascoded)]
+    """The chosen devices, the DAC units and every attempt's devices, which one device table covers."""
+    return (list(DEVICES) + dac_units()
+            + [part for _, _, sizes, cascoded in ATTEMPTS for part in build(sizes, cascoded)])
 
 
-# trims, a first estimate that the mismatch ledger replaces
+# trims, sized by the mismatch ledger
 @dataclass(frozen=True)
 class Trim:
     name: str
@@ -250,16 +271,19 @@ class Trim:
     step_ua: float      # step in the unit of the error it nulls
     unit: str
     full_ua: float      # current drawn from vdd at the code that draws most
-    gate_um2: float     # gate area of its sources, switches and reference
+    gate_um2: float     # gate area of its units, switches and fixed sinks
     where: str
+    weights: tuple = ()     # steps of each bit, bit 0 first
+    kinds: tuple = ()       # fine or coarse unit of each bit
+    signed: bool = False    # a sign bit, the last, turns the magnitude through an nfet mirror
 
 
-TRIMS = [
-    Trim("trim_a", 6, 0.0125, "uA of Iin", 0.8, 40.0, "steers each bit between ha and d3a; the fixed half is a DC sink"),
-    Trim("trim_b", 6, 0.0125, "uA of Iin", 0.8, 40.0, "steers each bit between hb and d3b; the fixed half is a DC sink"),
-    Trim("trim_bal", 5, 0.1, "% of squarer b's gain", 0.4, 20.0, "adds to b's follower feeds and to its standing removal"),
-    Trim("trim_out", 6, 0.02, "uA of Iout", 1.3, 40.0, "sources into out against a fixed sink of half its range"),
-]
+TRIM_WHERE = {
+    "trim_a": "steers each bit between ha and d3a; the fixed half is a DC sink",
+    "trim_b": "steers each bit between hb and d3b; the fixed half is a DC sink",
+    "trim_bal": "adds to b's loop bias and to both its feeds, or with its sign bit takes from them",
+    "trim_out": "sources into out, or with its sign bit sinks from it",
+}
 
 
 # ideal currents
@@ -288,7 +312,7 @@ def class_ab(current, quiescent=QUIESCENT):
     return ((total + difference) / 2) ** 2, ((total - difference) / 2) ** 2
 
 
-def supply_branches(ix, iy):
+def supply_branches(ix, iy, trims=()):
     """Current of every branch drawn from vdd, in uA, the bench's IB source and every trim at full current."""
     branches = {"ib source of the bench": IB}
     for part in reference():
@@ -316,6 +340,6 @@ def supply_branches(ix, iy):
         branches[f"pfc{pin}"] = 2 * (push + FVF_BIAS) / 2
         branches[f"mpn{pin}"] = pull / 2
         branches[f"mpc{pin}"] = 2 * pull / 2
-    for trim in TRIMS:
+    for trim in trims:
         branches[trim.name] = trim.full_ua
     return branches

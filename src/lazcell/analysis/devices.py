@@ -23,9 +23,6 @@ FIT_CURRENTS = (1.0, 9.0)
 SOURCE_BULK = (0.2, 0.4)
 DRAIN_SOURCE = (0.4, 1.0)
 
-# threshold mismatch area coefficients in mV um
-AVT = {"nfet": 3.4, "pfet": 5.9}
-
 KEYS = ("vth", "kp", "lambda", "cgg_per_um2", "vgs", "dvgs_vsb")
 RESULTS = "results.txt"
 TIMEOUT = 300
@@ -382,9 +379,27 @@ def _cached_hash(path):
         return None
 
 
+TRIM_TEMP = 27
+
+
+def trim_corners(corners):
+    """A corner at the trim temperature for every process that has none among corners."""
+    found = {(corner["process"], float(corner["temp"])) for corner in corners}
+    added = []
+    for corner in corners:
+        process = corner["process"]
+        if (process, float(TRIM_TEMP)) not in found:
+            found.add((process, float(TRIM_TEMP)))
+            added.append({"name": f"{process}_{TRIM_TEMP}", "process": process, "vdd": corner["vdd"],
+                          "temp": TRIM_TEMP})
+    return added
+
+
 def extract(parts, corners_file="signoff/multiplier.limits.toml", build="build"):
-    """Device table of every unit size among parts at every corner, from the cache when its decks are unchanged."""
+    """Device table of every unit size among parts at every corner and every trim corner, from the cache
+    when its decks are unchanged."""
     corners = read_corners(corners_file)
+    corners = corners + trim_corners(corners)
     all_runs = runs(corners, parts)
     digest = deck_hash(all_runs)
     root = Path(build) / "analysis"
@@ -431,10 +446,3 @@ def at(table, corner, part):
         raise DeviceError(f"no {key} at {corner}") from None
     return Transistor(corner, key, record["w"], record["l"], record["vth"], record["kp"], record["lambda"],
                       record["cgg_per_um2"], dict(record["vgs"]), dict(record["dvgs_vsb"]))
-
-
-def mismatch_sigma_mv(device, w, l):
-    """Threshold sigma of one device by the area law, in mV."""
-    if w <= 0 or l <= 0:
-        raise DeviceError(f"mismatch needs a positive W and L, got {w} and {l}")
-    return AVT[_device(device)] / math.sqrt(w * l)

@@ -1,4 +1,3 @@
-import cmath
 import math
 from dataclasses import dataclass, field
 
@@ -7,7 +6,7 @@ from scipy.optimize import brentq
 
 from . import design
 from .design import IB, IB_LOOP, RESTORE, SCALE, STANDING, UNIT
-from .devices import at, mismatch_sigma_mv
+from .devices import at
 
 # ledger targets
 HEADROOM_MARGIN_V = 0.05
@@ -15,12 +14,10 @@ INVERSION_MIN = 4.0
 LAW_NONLINEARITY_MAX_PCT = 1.0
 GAIN_RANGE = (0.94, 1.06)
 FEEDTHROUGH_NONLINEARITY_MAX_PCT = 1.0
-OFFSET_SIGMA_MAX_UA = 0.11
 POLE_MIN_MHZ = 100.0
 PHASE_MARGIN_MIN_DEG = 60.0
 DELAY_MAX_NS = 0.3
 SUPPLY_MAX_UA = 135.0
-SHIFT_NONLINEARITY_MAX_PCT = 1.0
 AREA_MAX_UM2 = 2500.0
 AREA_STRETCH_UM2 = 1500.0
 FULL_SCALE_UA = 2.5
@@ -33,7 +30,6 @@ DRAIN_FF_PER_UM = 1.0
 BOLTZMANN_OVER_Q = 8.617e-5
 BOX_FILL = 0.65
 
-OFFSET_CORNERS = ("ff_m40", "ss_m40")
 POLE_CORNERS = ("ss_125", "sf_125")
 GAIN_TEMPERATURES = (-40.0, 125.0)
 AC_BIAS = (0.0, design.INPUT_RANGE)
@@ -547,7 +543,18 @@ def grid_figures(outputs):
 
 
 def grid(corner, systematic=True):
+    if systematic:
+        return [(ix, iy, systematic_output(corner, ix, iy)) for iy in design.GRID for ix in design.GRID]
     return [(ix, iy, block_output(corner, ix, iy, systematic)) for iy in design.GRID for ix in design.GRID]
+
+
+def systematic_output(corner, ix, iy):
+    """Iout of the hand model without mismatch, kept on the corner since the mismatch runs read it again."""
+    if not hasattr(corner, "outputs"):
+        corner.outputs = {}
+    if (ix, iy) not in corner.outputs:
+        corner.outputs[(ix, iy)] = block_output(corner, ix, iy)
+    return corner.outputs[(ix, iy)]
 
 
 def law_ledger(all_corners):
@@ -607,91 +614,6 @@ def feedthrough_ledger(all_corners, figures):
         ledger.rows.append([corner.name, *errors, figures[corner.name]["offset"],
                             figures[corner.name]["nonlinearity"]])
     return judge(ledger, 4, FEEDTHROUGH_NONLINEARITY_MAX_PCT, largest=True)
-
-
-# mismatch of the standing currents, as in the first analysis
-
-def copy_sigma(corner, part, current):
-    """Relative current sigma of one copy against its reference, both of this device's unit."""
-    sigma_v = mismatch_sigma_mv(part.kind, part.width, part.l) * 1e-3
-    return corner.gm(part, current) / (current * 1e-6) * sigma_v * math.sqrt(2)
-
-
-def standing_terms(corner):
-    """Sigma of each squarer's standing output and of its Iin error at zero input, in uA."""
-    part = corner.part
-    half = design.loop_currents(0.0)["m1"]
-    loop = part("m3a")
-    sigma_loop = mismatch_sigma_mv("nfet", loop.w, loop.l) * 1e-3
-    gm_loop = corner.gm(part("m1a"), half) * 1e6
-    loop_term = gm_loop * sigma_loop      # one loop unit's threshold, as current at the follower
-
-    feed = IB_LOOP - STANDING
-    feed_term = copy_sigma(corner, part("pfha"), feed) * feed
-    follower_term = copy_sigma(corner, part("pf1a"), half) * half * 2
-    closure = STANDING
-    mc_term = copy_sigma(corner, part("mca"), closure) * closure
-
-    pull, push = design.class_ab(0.0)
-    copies = []
-    for name, current in (("ndcx0", pull / 2), ("pfcx0", (push + design.FVF_BIAS) / 2),
-                          ("nwcx0", design.FVF_BIAS / 2), ("mpcx0", pull / 2), ("mncx0", push / 2)):
-        copies.append(copy_sigma(corner, part(name), current) * current)
-    injection = math.sqrt(sum(term ** 2 for term in copies))
-
-    common = math.sqrt(loop_term ** 2 * 2 + feed_term ** 2 / 2 + follower_term ** 2 + injection ** 2)
-    differential = math.sqrt(feed_term ** 2 / 2 + mc_term ** 2 / 4 + injection ** 2)
-    return common, differential
-
-
-def output_copy_sigma(corner):
-    part = corner.part
-    closure = STANDING
-    moa = copy_sigma(corner, part("moa"), RESTORE * closure) * RESTORE * closure
-    mob = copy_sigma(corner, part("mob"), closure) * closure * RESTORE
-    nic = copy_sigma(corner, part("nic"), RESTORE * closure) * RESTORE * closure
-    return math.sqrt(moa ** 2 + mob ** 2 + nic ** 2)
-
-
-def offset_ledger(all_corners):
-    ledger = Ledger("offset", f"sigma of Iout at zero input under {OFFSET_SIGMA_MAX_UA:g} uA at "
-                    + " and ".join(OFFSET_CORNERS),
-                    ["corner", "squarer standing sigma (uA)", "output copies sigma (uA)", "sigma (uA)"])
-    for corner in all_corners:
-        if corner.name not in OFFSET_CORNERS:
-            continue
-        common, _ = standing_terms(corner)
-        copies = output_copy_sigma(corner)
-        total = math.sqrt(2 * (RESTORE * common) ** 2 + copies ** 2)
-        ledger.rows.append([corner.name, common, copies, total])
-    if sorted(row[0] for row in ledger.rows) != sorted(OFFSET_CORNERS):
-        raise LedgerError("offset ledger: a corner of the ledger is missing from the limits")
-    ledger.notes.append("each copy's sigma is the area law times its gm/ID from the diode table, with the "
-                        "reference's own deviation; the kit's Monte Carlo is calibrated in the mismatch ledger")
-    return judge(ledger, 3, OFFSET_SIGMA_MAX_UA, largest=True, inclusive=False)
-
-
-def dead_zone_ledger(all_corners):
-    ledger = Ledger("dead zone", "each squarer output stays positive at zero input at 3 sigma",
-                    ["corner", "standing (uA)", "systematic (uA)", "3 sigma (uA)", "least output (uA)"])
-    for corner in all_corners:
-        v, _ = levels(corner, 0.0, 0.0)
-        systematic = squarer_output(corner, "a", 0.0, v) - squarer_output(corner, "a", 0.0)
-        common, _ = standing_terms(corner)
-        least = STANDING + systematic - 3 * common
-        ledger.rows.append([corner.name, STANDING, systematic, 3 * common, least])
-    return judge(ledger, 4, 0.0, inclusive=False)
-
-
-def shift_ledger(all_corners):
-    ledger = Ledger("input shift", f"nonlinearity from the 3 sigma shift of Iin at most "
-                    f"{SHIFT_NONLINEARITY_MAX_PCT:g} % of full scale",
-                    ["corner", "shift sigma (uA)", "output error at the edge (uA)", "nonlinearity (%)"])
-    for corner in all_corners:
-        _, differential = standing_terms(corner)
-        error = RESTORE * EDGE_INPUT_UA * 3 * differential / (2 * IB_LOOP)
-        ledger.rows.append([corner.name, differential, error, 100 * error / FULL_SCALE_UA])
-    return judge(ledger, 3, SHIFT_NONLINEARITY_MAX_PCT, largest=True)
 
 
 # poles, loops and the delay of the output paths
@@ -857,21 +779,21 @@ def delay_ledger(all_corners):
 
 # supply and area
 
-def supply_ledger():
+def supply_ledger(trims):
     ledger = Ledger("supply", f"every branch from vdd summed at the worst grid point under {SUPPLY_MAX_UA:g} uA, "
                     "every trim at full current", ["Ix (uA)", "Iy (uA)", "total (uA)"])
     for ix in design.GRID:
         for iy in design.GRID:
-            ledger.rows.append([ix, iy, sum(design.supply_branches(ix, iy).values())])
+            ledger.rows.append([ix, iy, sum(design.supply_branches(ix, iy, trims).values())])
     judge(ledger, 2, SUPPLY_MAX_UA, largest=True, inclusive=False, where=(0, 1))
     worst = pick_worst(ledger.rows, 2, largest=True)
     ledger.rows = [worst]
     ledger.notes.append("branches at the worst point: " + ", ".join(
-        f"{name} {value:.3g}" for name, value in design.supply_branches(worst[0], worst[1]).items()))
+        f"{name} {value:.3g}" for name, value in design.supply_branches(worst[0], worst[1], trims).items()))
     return ledger
 
 
-def area_ledger(devices=None, footprint=None):
+def area_ledger(devices=None, footprint=None, trims=()):
     """Summed gate area and a box estimated from device footprints, against the area row."""
     devices = devices or design.DEVICES
     if footprint is None:
@@ -883,8 +805,8 @@ def area_ledger(devices=None, footprint=None):
         gate, box = groups.get(part.role, (0.0, 0.0))
         groups[part.role] = (gate + part.area, box + footprint(part) * part.units)
     drawn = sum(box for _, box in groups.values()) / sum(gate for gate, _ in groups.values())
-    trims = sum(trim.gate_um2 for trim in design.TRIMS)
-    groups["trim (estimate)"] = (trims, trims * drawn)
+    trim_gate = sum(trim.gate_um2 for trim in trims)
+    groups["trim"] = (trim_gate, trim_gate * drawn)
     ledger.rows = [[role, gate, box] for role, (gate, box) in sorted(groups.items())]
     gate_total = sum(row[1] for row in ledger.rows)
     footprint_total = sum(row[2] for row in ledger.rows)
@@ -903,22 +825,25 @@ def area_ledger(devices=None, footprint=None):
     return ledger
 
 
-def all_ledgers(table, limits, devices=None, footprint=None):
-    corner_list = [Corner(table, name, temp, vdd, devices) for name, temp, vdd in corners(limits)]
-    figures = systematic_grids(corner_list)
+def corner_list(table, limits, devices=None):
+    return [Corner(table, name, temp, vdd, devices) for name, temp, vdd in corners(limits)]
+
+
+def all_ledgers(table, limits, devices=None, footprint=None, trims=(), mismatch=(), corners_=None):
+    """The nominal ledgers, with the mismatch ledgers given in their place after the feedthrough."""
+    corner_list_ = corners_ or corner_list(table, limits, devices)
+    figures = systematic_grids(corner_list_)
     return [
-        headroom_ledger(corner_list),
-        inversion_ledger(corner_list),
-        body_ledger(corner_list),
-        law_ledger(corner_list),
-        gain_ledger(corner_list, figures),
-        feedthrough_ledger(corner_list, figures),
-        offset_ledger(corner_list),
-        dead_zone_ledger(corner_list),
-        shift_ledger(corner_list),
-        pole_ledger(corner_list),
-        loop_ledger(corner_list),
-        delay_ledger(corner_list),
-        supply_ledger(),
-        area_ledger(devices, footprint),
+        headroom_ledger(corner_list_),
+        inversion_ledger(corner_list_),
+        body_ledger(corner_list_),
+        law_ledger(corner_list_),
+        gain_ledger(corner_list_, figures),
+        feedthrough_ledger(corner_list_, figures),
+        *mismatch,
+        pole_ledger(corner_list_),
+        loop_ledger(corner_list_),
+        delay_ledger(corner_list_),
+        supply_ledger(trims),
+        area_ledger(devices, footprint, trims),
     ]

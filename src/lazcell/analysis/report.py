@@ -1,8 +1,9 @@
 from scipy.optimize import least_squares
 
 from . import derivation, design
-from .design import IB, IB_LOOP, RESTORE, STANDING, UNIT
-from .devices import at, key_of
+from .budget import BUDGET_PCT, COARSE, SAMPLES
+from .design import IB_LOOP, STANDING
+from .devices import at
 
 GENERATOR = "python -m lazcell.analysis"
 TABLE_CORNERS = ("tt_27", "ss_m40", "ff_m40", "ss_125", "sf_125", "ff_125")
@@ -22,7 +23,7 @@ def table(columns, rows):
     return lines
 
 
-def sizing_toml(devices=None):
+def sizing_toml(trims, devices=None):
     lines = [f"# written by {GENERATOR}; make analysis rewrites it, so edit the analysis instead", ""]
     for part in devices or design.DEVICES:
         lines += [
@@ -39,15 +40,21 @@ def sizing_toml(devices=None):
             f'where = "{part.where}"',
             "",
         ]
-    for trim in design.TRIMS:
+    for size in ("dac", "dac_coarse", "dac_sink", "dac_switch"):
+        kind, w, l = design.SIZES[size]
+        lines += [f"[unit.{size}]", f'kind = "{kind}"', f"w = {w:g}", f"l = {l:g}", ""]
+    for trim in trims:
         lines += [
             f"[trim.{trim.name}]",
             f"bits = {trim.bits}",
             f"step = {trim.step_ua:g}",
             f'unit = "{trim.unit}"',
+            f"weights = [{', '.join(str(weight) for weight in trim.weights)}]",
+            f"kinds = [{', '.join(f'{chr(34)}{kind}{chr(34)}' for kind in trim.kinds)}]",
+            f"coarse_steps = {COARSE}",
+            f"signed = {'true' if trim.signed else 'false'}",
             f"full_ua = {trim.full_ua:g}",
-            f"gate_um2 = {trim.gate_um2:g}",
-            'state = "first estimate, sized by the mismatch ledger later"',
+            f"gate_um2 = {trim.gate_um2:.1f}",
             f'where = "{trim.where}"',
             "",
         ]
@@ -99,6 +106,14 @@ CHECKS = [
     "of the two output paths and their difference are held within 25 % of an ac run of the output paths "
     "alone at sf_125 and fs_125. The pole test prints the same comparison for the pin ix and for h and d3, "
     "which sit inside the closure loop and which the ledger takes without the loop's feedback.",
+    "The mismatch ledgers are compared with Monte Carlo runs of the kit by `tests/test_mismatch_sim.py`. "
+    "The calibration is held within 0.7 to 1.4 times the spread of 48 samples of one nfet mirror (ni into "
+    "nic) and one pfet mirror (mda into moa) at tt_27, with another seed than the calibration's. The "
+    "untrimmed sigma of squarer a's Iin error is held within 0.6 to 1.6 times that of 20 fixed-seed runs of "
+    "the whole block at zero input. Four fixed-seed samples and one run without mismatch are trimmed at 27 C "
+    "by the plan's search, with ideal current sources in place of the DACs, and swept over the grid at "
+    "ss_125; the median nonlinearity of the samples is held within half and twice the ledger's median, and "
+    "the run without mismatch below the ledger's worst sample.",
 ]
 
 TOPOLOGY = [
@@ -107,7 +122,7 @@ TOPOLOGY = [
     "squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen "
     "with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner "
     "before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at "
-    "out, which the input-shift and offset ledgers show.",
+    "out, which the mismatch ledgers show.",
     "The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share "
     "x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at "
     "IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current "
@@ -131,8 +146,16 @@ TOPOLOGY = [
     "of each squarer, so that every node gets a source and a sink and no standing current. Every copy is "
     "cascoded to its reference's drain voltage, and the FVF bias that each pfet copy carries is removed "
     "by one reference unit.",
-    "The four trims are a first estimate, counted by the supply and gate-area ledgers. The mismatch "
-    "ledger of the next issue sizes them.",
+    "The four trims are current-steering DACs of one pfet unit in weak inversion, sized by the mismatch "
+    "ledger. A fine unit carries one step and a coarse unit, the same device on its own gate line, sixteen "
+    "steps. The search measures every bit's weight at 27 C, so the bits need not be binary, only free of "
+    "gaps: each bit is the largest whole number of units that stays within one step of the sum of the bits "
+    "below it at three sigma of their mismatch, which makes the radix fall below two where the units match "
+    "poorly. trim_a and trim_b steer each bit between h and d3 of their squarer, trim_bal adds its current "
+    "to squarer b's loop bias and to both its feeds, so that the gain moves and the standing output stays, "
+    "and trim_out sources into out. trim_a and trim_b work about a fixed half that a DC sink removes, and "
+    "trim_bal and trim_out carry a sign bit that turns their magnitude through an nfet mirror, so that they "
+    "draw from vdd only the magnitude.",
 ]
 
 
@@ -152,7 +175,29 @@ def scale_supplies():
     return half, full
 
 
-def render(ledgers, table_data, limits, attempts=()):
+def calibration_section(calibrations):
+    lines = ["## Mismatch calibration", "",
+             "Each matched unit size is calibrated against the kit's Monte Carlo at tt_27 (the `_mm` library "
+             "sections, fixed seed), with 100 diode and copy pairs at the unit's design current and at four "
+             "times it (80 and 320 nA for the DAC unit). The spread of the copies is fitted to sigma^2 = 2 "
+             "((gm/ID AVT)^2 + Abeta^2)/(W L) with gm/ID from the device table, once for each size and once "
+             "for the type. A device takes its own size's pair of coefficients and draws a threshold and a "
+             "current-factor deviation from them.", ""]
+    rows = []
+    for device, calibration in sorted(calibrations.items()):
+        rows.append([device, "all sizes", calibration.avt, calibration.abeta])
+        for key, (avt, abeta) in sorted(calibration.sizes.items()):
+            rows.append([device, key, avt, abeta])
+    lines += table(["type", "size", "AVT (mV um)", "Abeta (% um)"], rows)
+    lines += ["", "The pair sets, with the measured sigma of a copy against its diode and the fit's:", ""]
+    rows = [[key, current, ratio, 100 * measured, 100 * fitted]
+            for calibration in calibrations.values() for key, current, ratio, measured, fitted in calibration.points]
+    lines += table(["size", "current (uA)", "gm/ID (1/V)", "measured sigma (%)", "fitted sigma (%)"], rows)
+    lines.append("")
+    return lines
+
+
+def render(ledgers, table_data, limits, attempts=(), calibrations=None, trims=()):
     loop = design.device("m3a")
     lines = [f"<!-- written by {GENERATOR}; make analysis rewrites it -->", "", "# Hand analysis of the multiplier", ""]
     lines += [
@@ -214,11 +259,13 @@ def render(ledgers, table_data, limits, attempts=()):
                      part.source, part.where] for part in design.DEVICES])
     lines += ["", "Every matched pair whose error reaches a squarer's Iin, its gain or out:", ""]
     lines += table(["reference", "copies", "what its error moves"], [list(pair) for pair in PAIRS])
-    lines += ["", "The trims, a first estimate:", ""]
-    lines += table(["trim", "bits", "step", "unit", "full current (uA)", "gate area (um2)", "where"],
-                   [[trim.name, trim.bits, trim.step_ua, trim.unit, trim.full_ua, trim.gate_um2, trim.where]
-                    for trim in design.TRIMS])
+    lines += ["", "The trims, sized by the mismatch ledger:", ""]
+    lines += table(["trim", "bits", "step", "unit", "bit weights (steps)", "full current (uA)",
+                    "gate area (um2)", "where"],
+                   [[trim.name, trim.bits, trim.step_ua, trim.unit, " ".join(str(weight) for weight in trim.weights),
+                     trim.full_ua, trim.gate_um2, trim.where] for trim in trims])
     lines.append("")
+    lines += calibration_section(calibrations)
 
     lines += ["## Ledgers", ""]
     summary = [[ledger.name, ledger.target, ledger.worst, ledger.worst_where, "met" if ledger.passed else "missed"]
@@ -249,6 +296,8 @@ def render(ledgers, table_data, limits, attempts=()):
         lines += table(["attempt", "change", *names], rows)
         lines.append("")
 
+    lines += budget_section(ledgers, attempts)
+
     missed = [ledger for ledger in ledgers if not ledger.passed]
     lines += ["## Misses", ""]
     if missed:
@@ -260,6 +309,36 @@ def render(ledgers, table_data, limits, attempts=()):
         lines.append("Every ledger meets its target.")
     lines.append("")
     return "\n".join(lines)
+
+
+def budget_section(ledgers, attempts):
+    """What the budget of the nonlinearity over mismatch shows, written from the ledgers."""
+    found = {ledger.name: ledger for ledger in ledgers}
+    nonlinearity = found["nonlinearity over mismatch"]
+    residual = found["trim residual"]
+    worst = next(row for row in nonlinearity.rows if row[0] == nonlinearity.worst_where)
+    best_title, best = None, None
+    for title, _, results in attempts:
+        figure = next(ledger for ledger in results if ledger.name == nonlinearity.name)
+        if best is None or figure.worst < best.worst:
+            best_title, best = title, figure
+    lines = ["## Budget of the nonlinearity over mismatch", ""]
+    text = (f"The budget does not close. With the chosen sizes the worst of {len(nonlinearity.rows) * SAMPLES} runs is "
+            f"{nonlinearity.worst:.2f} % at {nonlinearity.worst_where}, against {BUDGET_PCT:g} %. There the core's "
+            f"systematic share is {worst[1]:.2f} %, its random share {worst[2]:.2f} % and the input path's "
+            f"{worst[3]:.2f} %, so the random parts are cut first. Both grow with the copies' mismatch and not "
+            "with any constant that a trim can null: a copy's error changes with its current, which in the "
+            "class-AB stage swings from its quiescent to several times it, and the error of the closure copy "
+            "multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches "
+            f"{residual.worst:.0f} nA of Iin at {residual.worst_where}, and each 10 nA of Iin error is 0.4 % of "
+            "full scale at half scale.")
+    if best is not None:
+        text += (f" The best attempt, {best_title}, brings the worst run to {best.worst:.2f} % at "
+                 f"{best.worst_where}, and its poles ledger shows the cost. No attempt reaches the budget, and "
+                 "the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the "
+                 "closure units that of d3.")
+    lines += [text, ""]
+    return lines
 
 
 def _mark(ledger):

@@ -55,7 +55,7 @@ The primitives are extracted with wire resistance, so the drop along a mirror's 
 
 `make analysis` runs `lazcell.analysis`. It derives the squarer law with sympy, measures every unit device of the block at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run. The report also holds the attempts that were run against the missed ledgers, each with every ledger's worst figure.
 
-The squarers run at half scale with a class-AB input stage. The present sizing meets the body-effect, gain-over-temperature, dead-zone, delay and supply ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, input-shift, pole, loop and gate-area ledgers. The report gives the numbers and the device or node that sets each. Three of its figures are compared with ngspice runs of the same devices by `tests/test_analysis.py`: the squarer law, the inverter node's pole, and the delays of the two output paths.
+The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone, delay and supply ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, loop and gate-area ledgers. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
 
 ## Layout checks
 

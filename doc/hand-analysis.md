@@ -175,7 +175,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 
 ## Topology
 
-Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at out, which the input-shift and offset ledgers show.
+Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at out, which the mismatch ledgers show.
 
 The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
 
@@ -185,7 +185,7 @@ Each squarer closes its loop through a pfet diode md at d3, which takes IO plus 
 
 Each input pin is held by an nfet translinear pair. The pull half is a cascoded diode at the pin and the push half an nfet from the folding node q, whose gate sits one replica stack above ground, so both halves carry 2.5 uA at zero input. The push half is folded through a pfet FVF at q. Half copies of the two halves and of their inversions inject +Iin/2 into h and -Iin/2 into d3 of each squarer, so that every node gets a source and a sink and no standing current. Every copy is cascoded to its reference's drain voltage, and the FVF bias that each pfet copy carries is removed by one reference unit.
 
-The four trims are a first estimate, counted by the supply and gate-area ledgers. The mismatch ledger of the next issue sizes them.
+The four trims are current-steering DACs of one pfet unit in weak inversion, sized by the mismatch ledger. A fine unit carries one step and a coarse unit, the same device on its own gate line, sixteen steps. The search measures every bit's weight at 27 C, so the bits need not be binary, only free of gaps: each bit is the largest whole number of units that stays within one step of the sum of the bits below it at three sigma of their mismatch, which makes the radix fall below two where the units match poorly. trim_a and trim_b steer each bit between h and d3 of their squarer, trim_bal adds its current to squarer b's loop bias and to both its feeds, so that the gain moves and the standing output stays, and trim_out sources into out. trim_a and trim_b work about a fixed half that a DC sink removes, and trim_bal and trim_out carry a sign bit that turns their magnitude through an nfet mirror, so that they draw from vdd only the magnitude.
 
 | device | type | W (um) | L (um) | units | role | drain | gate | source | where |
 |---|---|---|---|---|---|---|---|---|---|
@@ -346,14 +346,85 @@ Every matched pair whose error reaches a squarer's Iin, its gain or out:
 | nwx, nwy | nwix, nwcx0, nwcx1 (and y) | both squarers' Iin, where the FVF bias is removed |
 | mnpx, mnpy | mncx0, mncx1 (and y) | both squarers' Iin, the inverted push half |
 
-The trims, a first estimate:
+The trims, sized by the mismatch ledger:
 
-| trim | bits | step | unit | full current (uA) | gate area (um2) | where |
-|---|---|---|---|---|---|---|
-| trim_a | 6 | 0.013 | uA of Iin | 0.800 | 40.000 | steers each bit between ha and d3a; the fixed half is a DC sink |
-| trim_b | 6 | 0.013 | uA of Iin | 0.800 | 40.000 | steers each bit between hb and d3b; the fixed half is a DC sink |
-| trim_bal | 5 | 0.100 | % of squarer b's gain | 0.400 | 20.000 | adds to b's follower feeds and to its standing removal |
-| trim_out | 6 | 0.020 | uA of Iout | 1.300 | 40.000 | sources into out against a fixed sink of half its range |
+| trim | bits | step | unit | bit weights (steps) | full current (uA) | gate area (um2) | where |
+|---|---|---|---|---|---|---|---|
+| trim_a | 13 | 0.005 | uA of squarer a's Iin | 1 1 1 2 4 7 13 25 32 64 112 208 176 | 3.230 | 97.188 | steers each bit between ha and d3a; the fixed half is a DC sink |
+| trim_b | 13 | 0.005 | uA of squarer b's Iin | 1 1 1 2 4 7 13 25 32 64 112 208 160 | 3.150 | 96.138 | steers each bit between hb and d3b; the fixed half is a DC sink |
+| trim_bal | 13 | 0.005 | uA of squarer b's loop bias | 1 1 1 2 4 7 13 25 32 64 112 192 | 6.810 | 303.156 | adds to b's loop bias and to both its feeds, or with its sign bit takes from them |
+| trim_out | 11 | 0.020 | uA of Iout | 1 1 1 2 4 7 13 25 32 32 | 2.360 | 74.340 | sources into out, or with its sign bit sinks from it |
+
+## Mismatch calibration
+
+Each matched unit size is calibrated against the kit's Monte Carlo at tt_27 (the `_mm` library sections, fixed seed), with 100 diode and copy pairs at the unit's design current and at four times it (80 and 320 nA for the DAC unit). The spread of the copies is fitted to sigma^2 = 2 ((gm/ID AVT)^2 + Abeta^2)/(W L) with gm/ID from the device table, once for each size and once for the type. A device takes its own size's pair of coefficients and draws a threshold and a current-factor deviation from them.
+
+| type | size | AVT (mV um) | Abeta (% um) |
+|---|---|---|---|
+| nfet | all sizes | 5.686 | 0.000 |
+| nfet | nfet_w0p42_l1 | 5.028 | 5.591 |
+| nfet | nfet_w0p5_l2 | 4.148 | 1.325 |
+| nfet | nfet_w0p8_l4 | 4.381 | 0.000 |
+| nfet | nfet_w1_l1 | 4.712 | 0.000 |
+| nfet | nfet_w1_l4 | 4.319 | 0.607 |
+| nfet | nfet_w1p5_l1p5 | 3.855 | 0.000 |
+| nfet | nfet_w2_l1 | 3.658 | 1.109 |
+| nfet | nfet_w2_l2 | 4.243 | 0.000 |
+| nfet | nfet_w2_l4 | 3.566 | 0.846 |
+| nfet | nfet_w4_l2 | 3.209 | 2.094 |
+| nfet | nfet_w4_l4 | 3.510 | 0.250 |
+| pfet | all sizes | 5.895 | 0.000 |
+| pfet | pfet_w0p42_l2 | 5.841 | 0.000 |
+| pfet | pfet_w2_l1 | 5.688 | 0.951 |
+| pfet | pfet_w3_l2 | 6.265 | 0.000 |
+| pfet | pfet_w4_l0p5 | 5.871 | 0.000 |
+| pfet | pfet_w4_l0p75 | 6.217 | 0.000 |
+| pfet | pfet_w4_l1 | 6.375 | 0.000 |
+| pfet | pfet_w4_l2 | 5.300 | 1.347 |
+| pfet | pfet_w4_l4 | 5.799 | 0.945 |
+
+The pair sets, with the measured sigma of a copy against its diode and the fit's:
+
+| size | current (uA) | gm/ID (1/V) | measured sigma (%) | fitted sigma (%) |
+|---|---|---|---|---|
+| nfet_w0p42_l1 | 0.080 | 20.975 | 26.050 | 26.050 |
+| nfet_w0p42_l1 | 0.320 | 17.601 | 22.844 | 22.844 |
+| nfet_w2_l1 | 1.250 | 18.351 | 6.805 | 6.805 |
+| nfet_w2_l1 | 5.000 | 12.593 | 4.739 | 4.739 |
+| nfet_w4_l2 | 1.250 | 19.384 | 3.282 | 3.282 |
+| nfet_w4_l2 | 5.000 | 13.288 | 2.376 | 2.376 |
+| nfet_w4_l4 | 1.250 | 16.410 | 2.039 | 2.039 |
+| nfet_w4_l4 | 5.000 | 9.626 | 1.198 | 1.198 |
+| nfet_w0p5_l2 | 1.250 | 9.254 | 5.743 | 5.743 |
+| nfet_w0p5_l2 | 5.000 | 4.242 | 3.115 | 3.115 |
+| nfet_w0p8_l4 | 1.250 | 8.020 | 2.782 | 2.778 |
+| nfet_w0p8_l4 | 5.000 | 3.762 | 1.266 | 1.303 |
+| nfet_w1_l1 | 1.250 | 15.060 | 10.153 | 10.036 |
+| nfet_w1_l1 | 5.000 | 9.141 | 5.542 | 6.091 |
+| nfet_w1p5_l1p5 | 1.250 | 15.770 | 5.766 | 5.731 |
+| nfet_w1p5_l1p5 | 5.000 | 9.303 | 3.205 | 3.381 |
+| nfet_w2_l2 | 1.250 | 16.168 | 4.900 | 4.851 |
+| nfet_w2_l2 | 5.000 | 9.444 | 2.578 | 2.834 |
+| nfet_w2_l4 | 1.250 | 12.842 | 2.328 | 2.328 |
+| nfet_w2_l4 | 5.000 | 6.540 | 1.240 | 1.240 |
+| nfet_w1_l4 | 1.250 | 9.109 | 2.815 | 2.815 |
+| nfet_w1_l4 | 5.000 | 4.279 | 1.376 | 1.376 |
+| pfet_w2_l1 | 1.250 | 12.291 | 7.056 | 7.056 |
+| pfet_w2_l1 | 5.000 | 7.071 | 4.133 | 4.133 |
+| pfet_w4_l2 | 1.250 | 12.333 | 3.337 | 3.337 |
+| pfet_w4_l2 | 5.000 | 7.085 | 1.995 | 1.995 |
+| pfet_w4_l4 | 1.250 | 9.551 | 1.986 | 1.986 |
+| pfet_w4_l4 | 5.000 | 5.001 | 1.078 | 1.078 |
+| pfet_w0p42_l2 | 0.080 | 13.383 | 12.102 | 12.061 |
+| pfet_w0p42_l2 | 0.320 | 8.647 | 7.637 | 7.792 |
+| pfet_w4_l0p5 | 1.250 | 16.308 | 9.795 | 9.575 |
+| pfet_w4_l0p5 | 5.000 | 12.279 | 6.669 | 7.210 |
+| pfet_w4_l0p75 | 1.250 | 15.463 | 8.098 | 7.849 |
+| pfet_w4_l0p75 | 5.000 | 10.790 | 4.676 | 5.477 |
+| pfet_w4_l1 | 1.250 | 14.719 | 6.813 | 6.636 |
+| pfet_w4_l1 | 5.000 | 9.723 | 3.708 | 4.383 |
+| pfet_w3_l2 | 1.250 | 11.146 | 4.036 | 4.032 |
+| pfet_w3_l2 | 5.000 | 6.122 | 2.186 | 2.214 |
 
 ## Ledgers
 
@@ -365,14 +436,18 @@ The trims, a first estimate:
 | square law | IO at |Iin| = 5 uA against Iin^2/(2 IB) and the nonlinearity the law leaves, at most 1 % of full scale | 1.270 | ss_125 | missed |
 | gain over temperature | quadrant gains within 0.94 to 1.06 at -40 C and 125 C for every process | 1.052 | ff_m40 | met |
 | linear feedthrough | systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim | 3.051 | ss_125 | missed |
-| offset | sigma of Iout at zero input under 0.11 uA at ff_m40 and ss_m40 | 1.043 | ff_m40 | missed |
-| dead zone | each squarer output stays positive at zero input at 3 sigma | 0.159 | fs_m40 | met |
-| input shift | nonlinearity from the 3 sigma shift of Iin at most 1 % of full scale | 37.673 | ff_m40 | missed |
+| mismatch pairs | every matched device whose error reaches a squarer's Iin or out, listed | 123.334 | pfcy1 | met |
+| untrimmed mismatch | sigma with every trim at zero, printed | 0.637 | ff_m40 | met |
+| trims | every sample's setting within range, and no gap between codes at 3 sigma | 0.196 | trim_a | met |
+| trim residual | what the 27 C trim leaves at -40 and 125 C, printed | 487.290 | ff_m40 | met |
+| offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.334 | ff_m40 | missed |
+| nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 11.703 | ff_m40 | missed |
+| dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | -0.012 | fs_m40, b | missed |
 | poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 27.733 | ss_125, hb | missed |
 | loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 4.417 | ss_125, follower x1a | missed |
 | delay | difference of the output paths' delays within 0.3 ns at the ac bench's bias, every process at 125 C | 0.207 | fs_125 | met |
-| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 119.550 | Ix (uA) -5, Iy (uA) -5 | met |
-| gate area | box estimated from footprints under 2500 um2 | 2801.503 | estimated box | missed |
+| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 131.800 | Ix (uA) -5, Iy (uA) -5 | met |
+| gate area | box estimated from footprints under 2500 um2 | 4295.031 | estimated box | missed |
 
 ### Headroom
 
@@ -511,7 +586,7 @@ Target: each loop pair on one source node, so the threshold shifts cancel exactl
 | sf_125 | -5 | 0.259 | 0.149 | 0.000 |
 | sf_125 | +0 | 0.259 | 0.259 | 0.000 |
 | sf_125 | +5 | 0.259 | 0.366 | 0.000 |
-| fs_m40 | -5 | 0.198 | 0.116 | 1.110e-13 |
+| fs_m40 | -5 | 0.198 | 0.116 | 0.000 |
 | fs_m40 | +0 | 0.198 | 0.198 | 0.000 |
 | fs_m40 | +5 | 0.198 | 0.278 | 0.000 |
 | fs_125 | -5 | 0.278 | 0.168 | 0.000 |
@@ -575,52 +650,202 @@ Target: systematic Iin error of each squarer and standing current at out, nonlin
 | fs_m40 | -0.011 | -0.011 | -0.065 | 2.644 |
 | fs_125 | -0.006 | -0.006 | -0.062 | 2.801 |
 
+### Mismatch pairs
+
+Target: every matched device whose error reaches a squarer's Iin or out, listed. Verdict: met, worst 123.334 at pfcy1.
+
+| device | matched to | group | units x W/L | Iin a (nA) | Iin b (nA) | out (nA) |
+|---|---|---|---|---|---|---|
+| pfcy1 | pfy | input path | 2 x 4/0.5 | 0.000 | 61.640 | 123.334 |
+| mob | mdb | core | 1 x 2/1 | 0.000 | 0.000 | 123.090 |
+| pfcx1 | pfx | input path | 2 x 4/0.5 | 0.000 | 61.292 | 122.563 |
+| pfcy0 | pfy | input path | 2 x 4/0.5 | 58.951 | 0.000 | 117.946 |
+| ni | its copies | core | 1 x 2/1 | 0.000 | 0.000 | 115.981 |
+| pfcx0 | pfx | input path | 2 x 4/0.5 | 56.639 | 0.000 | 113.323 |
+| pf2b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 102.036 |
+| pf1b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 101.309 |
+| pf2a | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 99.894 |
+| pf1a | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 95.134 |
+| ndcx1 | ndx | input path | 1 x 1/1 | 0.000 | 46.917 | 93.835 |
+| mncy1 | mnpy | input path | 1 x 1/1 | 0.000 | 46.796 | 93.600 |
+| moa | mda | core | 2 x 2/1 | 0.000 | 0.000 | 90.251 |
+| mpcy0 | mpny | input path | 1 x 4/0.5 | 44.462 | 0.000 | 88.944 |
+| mncx1 | mnpx | input path | 1 x 1/1 | 0.000 | 44.355 | 88.725 |
+| mncy0 | mnpy | input path | 1 x 1/1 | 43.973 | 0.000 | 87.956 |
+| ndcy0 | ndy | input path | 1 x 1/1 | 43.852 | 0.000 | 87.708 |
+| mpcx0 | mpnx | input path | 1 x 4/0.5 | 43.630 | 0.000 | 87.293 |
+| ndcx0 | ndx | input path | 1 x 1/1 | 43.187 | 0.000 | 86.353 |
+| ndcy1 | ndy | input path | 1 x 1/1 | 0.000 | 42.650 | 85.288 |
+| mpcx1 | mpnx | input path | 1 x 4/0.5 | 0.000 | 42.413 | 84.826 |
+| nic | ni | core | 2 x 2/1 | 0.000 | 0.000 | 83.564 |
+| mncx0 | mnpx | input path | 1 x 1/1 | 41.713 | 0.000 | 83.448 |
+| mpcy1 | mpny | input path | 1 x 4/0.5 | 0.000 | 40.560 | 81.107 |
+| m1a | loop a | core | 2 x 1/4 | 0.000 | 0.000 | 71.135 |
+| m2b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 69.243 |
+| m1b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 67.501 |
+| m2a | loop a | core | 2 x 1/4 | 0.000 | 0.000 | 67.094 |
+| mcb | mdb | core | 1 x 2/1 | 0.000 | 32.438 | 64.876 |
+| pfdb | mrp | core | 3 x 3/2 | 0.000 | 32.389 | 64.771 |
+| pfha | mrp | core | 3 x 3/2 | 31.628 | 0.000 | 63.240 |
+| mdb | its copies | core | 1 x 2/1 | 0.000 | 31.573 | 63.125 |
+| pfhb | mrp | core | 3 x 3/2 | 0.000 | 31.343 | 62.687 |
+| mda | its copies | core | 1 x 2/1 | 31.099 | 0.000 | 62.179 |
+| pfda | mrp | core | 3 x 3/2 | 30.696 | 0.000 | 61.398 |
+| mca | mda | core | 1 x 2/1 | 29.509 | 0.000 | 59.041 |
+| m4b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 52.940 |
+| m3a | loop a | core | 4 x 1/4 | 0.000 | 0.000 | 50.453 |
+| m3b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 50.141 |
+| m4a | loop a | core | 4 x 1/4 | 0.000 | 0.000 | 48.563 |
+| nwcy1 | mr | input path | 1 x 1/4 | 0.000 | 12.872 | 25.740 |
+| nwcx1 | mr | input path | 1 x 1/4 | 0.000 | 12.830 | 25.660 |
+| nwcy0 | mr | input path | 1 x 1/4 | 12.454 | 0.000 | 24.912 |
+| nwcx0 | mr | input path | 1 x 1/4 | 12.218 | 0.000 | 24.437 |
+| ndiy | ndy | input path | 1 x 1/1 | 44.487 | 44.487 | 8.871e-14 |
+| mr | its copies | core | 8 x 1/4 | 7.426e-14 | 7.426e-14 | 0.000 |
+| mrc | mr | core | 1 x 1/4 | 8.055e-14 | 8.055e-14 | 0.000 |
+| mrp | its copies | core | 1 x 3/2 | 7.523e-14 | 7.523e-14 | 0.000 |
+| nwx | mr | input path | 2 x 1/4 | 17.987 | 17.987 | 0.000 |
+| nwix | mr | input path | 1 x 1/4 | 12.704 | 12.704 | 0.000 |
+| ndx | its copies | input path | 2 x 1/1 | 67.915 | 67.915 | 0.000 |
+| ndix | ndx | input path | 1 x 1/1 | 44.727 | 44.727 | 0.000 |
+| pfx | its copies | input path | 4 x 4/0.5 | 82.164 | 82.164 | 0.000 |
+| pfix | pfx | input path | 2 x 4/0.5 | 61.664 | 61.664 | 0.000 |
+| mpnx | its copies | input path | 1 x 4/0.5 | 44.126 | 44.126 | 0.000 |
+| mnpx | its copies | input path | 1 x 1/1 | 44.479 | 44.479 | 0.000 |
+| nwy | mr | input path | 2 x 1/4 | 17.302 | 17.302 | 0.000 |
+| nwiy | mr | input path | 1 x 1/4 | 13.129 | 13.129 | 0.000 |
+| ndy | its copies | input path | 2 x 1/1 | 62.859 | 62.859 | 0.000 |
+| pfy | its copies | input path | 4 x 4/0.5 | 90.383 | 90.383 | 0.000 |
+| pfiy | pfy | input path | 2 x 4/0.5 | 57.543 | 57.543 | 0.000 |
+| mpny | its copies | input path | 1 x 4/0.5 | 42.780 | 42.780 | 0.000 |
+| mnpy | its copies | input path | 1 x 1/1 | 41.717 | 41.717 | 0.000 |
+
+Sigma at tt_27 and zero input of each device's own draw, from 400 samples; the rows add in power to 255 nA and 258 nA at the Iin of a and b and 544 nA at out. A row of zero at out is a device whose error cancels between the squarers at zero input and shows only with signal.
+
+### Untrimmed mismatch
+
+Target: sigma with every trim at zero, printed. Verdict: met, worst 0.637 at ff_m40.
+
+| corner | Iout at zero (uA) | Iin error a (uA) | Iin error b (uA) | x copies a - b (%) | y copies a - b (%) | squarers a / b (%) |
+|---|---|---|---|---|---|---|
+| tt_27 | 0.532 | 0.258 | 0.266 | 3.184 | 3.457 | 12.031 |
+| tt_m40 | 0.630 | 0.311 | 0.321 | 3.804 | 4.130 | 14.155 |
+| tt_125 | 0.446 | 0.215 | 0.222 | 2.653 | 2.878 | 10.016 |
+| ss_m40 | 0.624 | 0.309 | 0.318 | 3.733 | 4.054 | 13.998 |
+| ss_125 | 0.441 | 0.213 | 0.220 | 2.607 | 2.829 | 9.921 |
+| ff_m40 | 0.637 | 0.314 | 0.324 | 3.873 | 4.203 | 14.308 |
+| ff_125 | 0.451 | 0.217 | 0.223 | 2.698 | 2.925 | 10.108 |
+| sf_m40 | 0.630 | 0.311 | 0.321 | 3.805 | 4.131 | 14.141 |
+| sf_125 | 0.446 | 0.215 | 0.221 | 2.653 | 2.878 | 10.003 |
+| fs_m40 | 0.630 | 0.311 | 0.321 | 3.801 | 4.126 | 14.161 |
+| fs_125 | 0.446 | 0.215 | 0.222 | 2.652 | 2.876 | 10.024 |
+
+The copies' gain is the slope of a squarer's Iin error over the full input swing of one pin; the squarers' gain mismatch is the ratio of their loop biases with the output copies; 400 samples.
+
+### Trims
+
+Target: every sample's setting within range, and no gap between codes at 3 sigma. Verdict: met, worst 0.196 at trim_a.
+
+| trim | quantity | error sigma | range (mean + 4 sigma) | step | bits | fine units | coarse units | full current (uA) | least margin (steps) | runs out of range |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trim_a | uA of squarer a's Iin | 0.397 | 1.602 | 0.005 | 13 | 54 | 37 | 3.230 | 0.196 | 0 |
+| trim_b | uA of squarer b's Iin | 0.391 | 1.571 | 0.005 | 13 | 54 | 36 | 3.150 | 0.196 | 0 |
+| trim_bal | uA of squarer b's loop bias | 0.540 | 2.258 | 0.005 | 13 | 54 | 25 | 6.810 | 0.196 | 0 |
+| trim_out | uA of Iout | 0.536 | 2.174 | 0.020 | 11 | 54 | 4 | 2.360 | 0.196 | 0 |
+
+A fine unit is one step, a coarse unit 16 steps; bit weights, fine units first, trim_a 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 208, 176; trim_b 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 208, 160; trim_bal 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 192; trim_out 1, 1, 1, 2, 4, 7, 13, 25, 32, 32.
+
+The range is the mean and four sigma of the setting the search finds at 27 C, worst process; runs out of range count the 20 samples at each process's trim corner.
+
+### Trim residual
+
+Target: what the 27 C trim leaves at -40 and 125 C, printed. Verdict: met, worst 487.290 at ff_m40.
+
+| corner | drift of Iin a (nA) | drift of Iin b (nA) | copy error at the edges (nA) | half step (nA) | DAC drift (nA) |
+|---|---|---|---|---|---|
+| tt_m40 | 270.578 | 253.480 | 477.222 | 2.500 | 46.115 |
+| tt_125 | 276.724 | 258.555 | 335.785 | 2.500 | 39.498 |
+| ss_m40 | 265.734 | 249.435 | 466.824 | 2.500 | 46.115 |
+| ss_125 | 271.535 | 253.764 | 328.816 | 2.500 | 39.498 |
+| ff_m40 | 275.091 | 258.018 | 487.290 | 2.500 | 46.115 |
+| ff_125 | 281.823 | 263.212 | 342.532 | 2.500 | 39.498 |
+| sf_m40 | 270.696 | 253.634 | 477.333 | 2.500 | 46.115 |
+| sf_125 | 276.840 | 258.633 | 335.941 | 2.500 | 39.498 |
+| fs_m40 | 270.278 | 253.350 | 476.738 | 2.500 | 46.115 |
+| fs_125 | 276.475 | 258.429 | 335.446 | 2.500 | 39.498 |
+
+The drift is the sigma of each Iin error at zero input with the codes found at 27 C (400 samples); the search nulls the odd part at the grid's edges, so this holds the copies' error that varies with signal as well. The copy error at the edges is the largest change of an Iin error from zero input to a search point, worst of 20 samples, and the DAC drift the largest change of an input trim's value from 27 C.
+
 ### Offset
 
-Target: sigma of Iout at zero input under 0.11 uA at ff_m40 and ss_m40. Verdict: missed, worst 1.043 at ff_m40.
+Target: mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA. Verdict: missed, worst 0.334 at ff_m40.
 
-| corner | squarer standing sigma (uA) | output copies sigma (uA) | sigma (uA) |
-|---|---|---|---|
-| ss_m40 | 0.349 | 0.286 | 1.027 |
-| ff_m40 | 0.354 | 0.292 | 1.043 |
+| corner | mean (uA) | sigma (uA) | mean - 3 sigma (uA) | mean + 3 sigma (uA) | worst (uA) |
+|---|---|---|---|---|---|
+| tt_27 | -3.911e-04 | 0.006 | -0.019 | 0.018 | 0.019 |
+| tt_m40 | 0.004 | 0.108 | -0.320 | 0.329 | 0.329 |
+| tt_125 | -0.006 | 0.092 | -0.282 | 0.269 | 0.282 |
+| ss_m40 | 0.004 | 0.108 | -0.319 | 0.327 | 0.327 |
+| ss_125 | -0.004 | 0.090 | -0.275 | 0.266 | 0.275 |
+| ff_m40 | 0.005 | 0.110 | -0.324 | 0.334 | 0.334 |
+| ff_125 | -0.007 | 0.092 | -0.284 | 0.270 | 0.284 |
+| sf_m40 | 0.005 | 0.108 | -0.319 | 0.330 | 0.330 |
+| sf_125 | -0.005 | 0.091 | -0.280 | 0.269 | 0.280 |
+| fs_m40 | 0.005 | 0.108 | -0.318 | 0.328 | 0.328 |
+| fs_125 | -0.006 | 0.092 | -0.282 | 0.271 | 0.282 |
 
-Each copy's sigma is the area law times its gm/ID from the diode table, with the reference's own deviation; the kit's Monte Carlo is calibrated in the mismatch ledger.
+400 samples, each trimmed at its process's 27 C corner with quantized codes and measured with the DAC's own drift; the systematic offset of the hand model is included.
+
+### Nonlinearity over mismatch
+
+Target: worst of 20 samples at every corner at most 1.6 %. Verdict: missed, worst 11.703 at ff_m40.
+
+| corner | core systematic (%) | core random (%) | input path (%) | DAC steps (%) | sum of shares (%) | all together (%) | median (%) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0.804 | 4.262 | 3.523 | 0.125 | 8.714 | 6.653 | 3.097 |
+| tt_m40 | 0.545 | 5.291 | 10.231 | 0.125 | 16.192 | 11.494 | 4.287 |
+| tt_125 | 1.153 | 4.960 | 9.309 | 0.125 | 15.547 | 9.245 | 4.917 |
+| ss_m40 | 0.603 | 5.227 | 10.059 | 0.125 | 16.014 | 11.400 | 4.249 |
+| ss_125 | 1.355 | 4.849 | 9.111 | 0.125 | 15.441 | 9.332 | 4.987 |
+| ff_m40 | 0.487 | 5.356 | 10.393 | 0.125 | 16.362 | 11.703 | 4.374 |
+| ff_125 | 0.959 | 5.070 | 9.497 | 0.125 | 15.652 | 9.537 | 5.011 |
+| sf_m40 | 0.533 | 5.289 | 10.237 | 0.125 | 16.184 | 11.632 | 4.259 |
+| sf_125 | 1.116 | 4.949 | 9.306 | 0.125 | 15.496 | 9.160 | 4.886 |
+| fs_m40 | 0.559 | 5.289 | 10.212 | 0.125 | 16.185 | 11.447 | 4.291 |
+| fs_125 | 1.192 | 4.967 | 9.301 | 0.125 | 15.584 | 9.331 | 4.928 |
+
+Each share is the worst sample of that error alone, trimmed at 27 C with exact settings and measured at the corner; all together adds the quantized codes and the DACs' drift. The worst over the corners is the worst of 220 runs.
 
 ### Dead zone
 
-Target: each squarer output stays positive at zero input at 3 sigma. Verdict: met, worst 0.159 at fs_m40.
+Target: each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma. Verdict: missed, worst -0.012 at fs_m40, b.
 
-| corner | standing (uA) | systematic (uA) | 3 sigma (uA) | least output (uA) |
-|---|---|---|---|---|
-| tt_27 | 1.250 | 5.483e-04 | 0.875 | 0.376 |
-| tt_m40 | 1.250 | -0.031 | 1.055 | 0.165 |
-| tt_125 | 1.250 | 0.053 | 0.726 | 0.577 |
-| ss_m40 | 1.250 | -0.044 | 1.046 | 0.160 |
-| ss_125 | 1.250 | 0.037 | 0.720 | 0.567 |
-| ff_m40 | 1.250 | -0.019 | 1.063 | 0.169 |
-| ff_125 | 1.250 | 0.068 | 0.732 | 0.586 |
-| sf_m40 | 1.250 | -0.025 | 1.054 | 0.171 |
-| sf_125 | 1.250 | 0.060 | 0.726 | 0.584 |
-| fs_m40 | 1.250 | -0.036 | 1.055 | 0.159 |
-| fs_125 | 1.250 | 0.046 | 0.727 | 0.570 |
+| corner | squarer | standing (uA) | systematic (uA) | random mean - 3 sigma (uA) | DACs at 3 sigma (uA) | least output (uA) |
+|---|---|---|---|---|---|---|
+| tt_27 | a | 1.250 | 5.483e-04 | -0.691 | 0.196 | 0.364 |
+| tt_27 | b | 1.250 | 5.483e-04 | -0.741 | 0.340 | 0.169 |
+| tt_m40 | a | 1.250 | -0.031 | -0.831 | 0.196 | 0.192 |
+| tt_m40 | b | 1.250 | -0.031 | -0.886 | 0.340 | -0.007 |
+| tt_125 | a | 1.250 | 0.053 | -0.575 | 0.196 | 0.532 |
+| tt_125 | b | 1.250 | 0.053 | -0.621 | 0.340 | 0.342 |
+| ss_m40 | a | 1.250 | -0.044 | -0.823 | 0.196 | 0.187 |
+| ss_m40 | b | 1.250 | -0.044 | -0.876 | 0.340 | -0.010 |
+| ss_125 | a | 1.250 | 0.037 | -0.569 | 0.196 | 0.521 |
+| ss_125 | b | 1.250 | 0.037 | -0.614 | 0.340 | 0.333 |
+| ff_m40 | a | 1.250 | -0.019 | -0.838 | 0.196 | 0.197 |
+| ff_m40 | b | 1.250 | -0.019 | -0.895 | 0.340 | -0.003 |
+| ff_125 | a | 1.250 | 0.068 | -0.580 | 0.196 | 0.542 |
+| ff_125 | b | 1.250 | 0.068 | -0.627 | 0.340 | 0.350 |
+| sf_m40 | a | 1.250 | -0.025 | -0.830 | 0.196 | 0.198 |
+| sf_m40 | b | 1.250 | -0.025 | -0.885 | 0.340 | -0.001 |
+| sf_125 | a | 1.250 | 0.060 | -0.575 | 0.196 | 0.539 |
+| sf_125 | b | 1.250 | 0.060 | -0.621 | 0.340 | 0.349 |
+| fs_m40 | a | 1.250 | -0.036 | -0.831 | 0.196 | 0.187 |
+| fs_m40 | b | 1.250 | -0.036 | -0.886 | 0.340 | -0.012 |
+| fs_125 | a | 1.250 | 0.046 | -0.575 | 0.196 | 0.525 |
+| fs_125 | b | 1.250 | 0.046 | -0.621 | 0.340 | 0.336 |
 
-### Input shift
-
-Target: nonlinearity from the 3 sigma shift of Iin at most 1 % of full scale. Verdict: missed, worst 37.673 at ff_m40.
-
-| corner | shift sigma (uA) | output error at the edge (uA) | nonlinearity (%) |
-|---|---|---|---|
-| tt_27 | 0.257 | 0.771 | 30.841 |
-| tt_m40 | 0.312 | 0.935 | 37.417 |
-| tt_125 | 0.213 | 0.639 | 25.553 |
-| ss_m40 | 0.310 | 0.929 | 37.147 |
-| ss_125 | 0.211 | 0.634 | 25.366 |
-| ff_m40 | 0.314 | 0.942 | 37.673 |
-| ff_125 | 0.214 | 0.643 | 25.731 |
-| sf_m40 | 0.312 | 0.935 | 37.409 |
-| sf_125 | 0.213 | 0.639 | 25.540 |
-| fs_m40 | 0.312 | 0.935 | 37.410 |
-| fs_125 | 0.213 | 0.639 | 25.558 |
+400 samples with their codes from 27 C; a steering DAC's units and its fixed sinks are taken as equal in total area.
 
 ### Poles
 
@@ -710,17 +935,17 @@ Each squarer's output carries a part in phase with Ix that cancels at out only w
 
 ### Supply
 
-Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: met, worst 119.550 at Ix (uA) -5, Iy (uA) -5.
+Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: met, worst 131.800 at Ix (uA) -5, Iy (uA) -5.
 
 | Ix (uA) | Iy (uA) | total (uA) |
 |---|---|---|
-| -5.000 | -5.000 | 119.550 |
+| -5.000 | -5.000 | 131.800 |
 
-Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 0.8, trim_b 0.8, trim_bal 0.4, trim_out 1.3.
+Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 3.23, trim_b 3.15, trim_bal 6.81, trim_out 2.36.
 
 ### Gate area
 
-Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 2801.503 at estimated box.
+Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4295.031 at estimated box.
 
 | group | gate area (um2) | footprints (um2) |
 |---|---|---|
@@ -730,28 +955,38 @@ Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 280
 | follower | 48.000 | 108.558 |
 | loop | 96.000 | 172.574 |
 | signal | 99.000 | 302.220 |
-| trim (estimate) | 140.000 | 315.469 |
-| all | 808.120 | 1820.977 |
-| estimated box |  | 2801.503 |
+| trim | 570.822 | 1286.262 |
+| all | 1238.942 | 2791.770 |
+| estimated box |  | 4295.031 |
 
-Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.12 of the 2500 um2 row and 1.87 of the 1500 um2 stretch row.
+Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.72 of the 2500 um2 row and 2.86 of the 1500 um2 stretch row.
 
 ## Checks against ngspice
 
 Three ledger figures are compared with ngspice runs of the same devices, typed out from the sizing table by `tests/test_analysis.py`. The squarer law at |Iin| = 5 uA is held within 10 % of a dc sweep of squarer a with ideal injection at tt_27. The inverter node's pole is held within 0.6 to 1.4 times the frequency where that node's impedance falls 3 dB in an ac run of the block at ss_125. The delays of the two output paths and their difference are held within 25 % of an ac run of the output paths alone at sf_125 and fs_125. The pole test prints the same comparison for the pin ix and for h and d3, which sit inside the closure loop and which the ledger takes without the loop's feedback.
 
+The mismatch ledgers are compared with Monte Carlo runs of the kit by `tests/test_mismatch_sim.py`. The calibration is held within 0.7 to 1.4 times the spread of 48 samples of one nfet mirror (ni into nic) and one pfet mirror (mda into moa) at tt_27, with another seed than the calibration's. The untrimmed sigma of squarer a's Iin error is held within 0.6 to 1.6 times that of 20 fixed-seed runs of the whole block at zero input. Four fixed-seed samples and one run without mismatch are trimmed at 27 C by the plan's search, with ideal current sources in place of the DACs, and swept over the grid at ss_125; the median nonlinearity of the samples is held within half and twice the ledger's median, and the run without mismatch below the ledger's worst sample.
+
 ## Attempts
 
 Each attempt below changes the chosen sizes in one way and runs every ledger again. The table gives each ledger's worst figure, with the chosen sizes first, and a star marks a ledger that the attempt meets.
 
-| attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | offset | dead zone | input shift | poles | loops | delay | supply | gate area |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 1.043 | 0.159 * | 37.673 | 27.733 | 4.417 | 0.207 * | 119.550 * | 2801.503 |
-| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 1.044 | 0.159 * | 37.673 | 29.186 | 4.122 | 0.207 * | 119.550 * | 2774.745 |
-| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 1.097 | 0.106 * | 37.673 | 29.672 | 16.538 | 0.207 * | 119.550 * | 2658.139 |
-| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 1.043 | 0.159 * | 37.673 | 27.733 | 4.417 | 0.876 | 119.550 * | 2812.937 |
-| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 0.795 | 0.435 * | 24.424 | 10.915 | 4.417 | 0.207 * | 119.550 * | 3019.043 |
-| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 1.043 | 0.159 * | 37.673 | 27.733 | 17.461 | 0.207 * | 119.550 * | 2777.189 |
+| attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | mismatch pairs | untrimmed mismatch | trims | trim residual | offset | nonlinearity over mismatch | dead zone | poles | loops | delay | supply | gate area |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.334 * | 0.637 * | 0.196 * | 487.290 * | 0.334 | 11.703 | -0.012 | 27.733 | 4.417 | 0.207 * | 131.800 * | 4295.031 |
+| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 123.334 * | 0.637 * | 0.196 * | 487.276 * | 0.333 | 11.996 | -0.012 | 29.186 | 4.122 | 0.207 * | 131.800 * | 4290.008 |
+| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 145.230 * | 0.754 * | 0.196 * | 488.575 * | 0.373 | 11.262 | -0.111 | 29.672 | 16.538 | 0.207 * | 132.600 * | 4247.057 |
+| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 124.527 * | 0.653 * | 0.196 * | 437.995 * | 0.340 | 12.078 | 0.003 * | 27.733 | 4.417 | 0.876 | 132.440 * | 4343.712 |
+| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.528 * | 0.196 * | 270.112 * | 0.255 * | 6.600 | 0.248 * | 10.915 | 4.417 | 0.207 * | 128.680 * | 4288.465 |
+| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 123.334 * | 0.637 * | 0.196 * | 487.290 * | 0.334 | 11.703 | -0.012 | 27.733 | 17.461 | 0.207 * | 131.800 * | 4280.071 |
+| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.556 * | 0.196 * | 324.246 * | 0.271 * | 7.230 | 0.181 * | 17.532 | 4.417 | 0.207 * | 129.320 * | 4246.121 |
+| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 123.334 * | 0.600 * | 0.196 * | 467.932 * | 0.313 * | 11.192 | 0.063 * | 12.143 | 4.417 | 2.295 | 129.000 * | 4227.851 |
+| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 102.036 * | 0.478 * | 0.196 * | 248.921 * | 0.235 * | 5.436 | 0.340 * | 10.915 | 4.417 | 2.295 | 125.480 * | 4230.067 |
+| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 102.036 * | 0.406 * | 0.196 * | 102.237 * | 0.191 * | 3.188 | 0.541 * | 5.066 | 4.417 | 5.453 | 122.360 * | 4486.840 |
+
+## Budget of the nonlinearity over mismatch
+
+The budget does not close. With the chosen sizes the worst of 220 runs is 11.70 % at ff_m40, against 1.6 %. There the core's systematic share is 0.49 %, its random share 5.36 % and the input path's 10.39 %, so the random parts are cut first. Both grow with the copies' mismatch and not with any constant that a trim can null: a copy's error changes with its current, which in the class-AB stage swings from its quiescent to several times it, and the error of the closure copy multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches 487 nA of Iin at ff_m40, and each 10 nA of Iin error is 0.4 % of full scale at half scale. The best attempt, longer input units and closure mirrors, brings the worst run to 3.19 % at ss_125, and its poles ledger shows the cost. No attempt reaches the budget, and the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the closure units that of d3.
 
 ## Misses
 
@@ -761,8 +996,9 @@ These ledgers miss their targets with the topology and sizes above. They stay mi
 - inversion: worst 2.993 at ff_125, m3a (inversion coefficient of every loop device at least 4 at its smallest current, 1.25 uA)
 - square law: worst 1.270 at ss_125 (IO at |Iin| = 5 uA against Iin^2/(2 IB) and the nonlinearity the law leaves, at most 1 % of full scale)
 - linear feedthrough: worst 3.051 at ss_125 (systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim)
-- offset: worst 1.043 at ff_m40 (sigma of Iout at zero input under 0.11 uA at ff_m40 and ss_m40)
-- input shift: worst 37.673 at ff_m40 (nonlinearity from the 3 sigma shift of Iin at most 1 % of full scale)
+- offset: worst 0.334 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
+- nonlinearity over mismatch: worst 11.703 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
+- dead zone: worst -0.012 at fs_m40, b (each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma)
 - poles: worst 27.733 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
 - loops: worst 4.417 at ss_125, follower x1a (phase margin of every loop at least 60 degrees at ss_125 and sf_125)
-- gate area: worst 2801.503 at estimated box (box estimated from footprints under 2500 um2)
+- gate area: worst 4295.031 at estimated box (box estimated from footprints under 2500 um2)
