@@ -5,9 +5,9 @@ import numpy
 import pytest
 
 from lazcell.analysis import budget, design, mismatch
-from lazcell.analysis.budget import DacDraws, Settings
+from lazcell.analysis.budget import DacDraws, Settings, ideal
 from lazcell.analysis.design import IB_LOOP, STANDING
-from lazcell.analysis.ledgers import LedgerError
+from lazcell.analysis.ledgers import LedgerError, nonlinearity
 
 
 # a corner whose every device has one gm/ID, for the propagation alone
@@ -29,7 +29,7 @@ class FlatCorner:
 
 
 class Fixed:
-    """Draws set by hand: threshold (V) and factor of each named device, every other device at zero."""
+    """Fixed draws: threshold (V) and factor of each named device, every other device at zero."""
 
     def __init__(self, threshold=None, factor=None, samples=1):
         self.samples = samples
@@ -44,11 +44,6 @@ class Fixed:
 
 def errors(threshold=None, factor=None, ratio=10.0):
     return budget.Errors(FlatCorner(ratio), Fixed(threshold, factor))
-
-
-def ideal(points=None):
-    points = points or budget.grid_points()
-    return numpy.array([[ix * iy / design.IB] for ix, iy in points])
 
 
 # propagation
@@ -104,10 +99,10 @@ def test_each_trim_moves_its_figure_by_hand(name, value, hand):
 def test_nonlinearity_by_hand():
     points = budget.grid_points()
     clean = ideal(points)
-    assert budget.nonlinearity(clean)[0] == pytest.approx(0.0, abs=1e-12)
+    assert nonlinearity(clean)[0] == pytest.approx(0.0, abs=1e-12)
     # 25 nA per uA of Ix alone is orthogonal to the product: 125 nA at the edge, 5 % of 2.5 uA
     tilted = clean + numpy.array([[0.025 * ix] for ix, _ in points])
-    assert budget.nonlinearity(tilted)[0] == pytest.approx(5.0)
+    assert nonlinearity(tilted)[0] == pytest.approx(5.0)
 
 
 def test_nonlinearity_takes_the_worst_in_both_orders():
@@ -115,13 +110,13 @@ def test_nonlinearity_takes_the_worst_in_both_orders():
     small = ideal(points) + numpy.array([[0.01 * ix] for ix, _ in points])
     large = ideal(points) + numpy.array([[0.03 * iy] for _, iy in points])
     both = numpy.hstack([small, large])
-    assert budget.nonlinearity(both).tolist() == pytest.approx([2.0, 6.0])
-    assert budget.nonlinearity(both[:, ::-1]).tolist() == pytest.approx([6.0, 2.0])
+    assert nonlinearity(both).tolist() == pytest.approx([2.0, 6.0])
+    assert nonlinearity(both[:, ::-1]).tolist() == pytest.approx([6.0, 2.0])
 
 
 def test_nonlinearity_rejects_a_grid_of_the_wrong_shape():
     with pytest.raises(LedgerError):
-        budget.nonlinearity(ideal()[:-1])
+        nonlinearity(ideal()[:-1])
 
 
 def test_half_steps_by_hand():
@@ -129,7 +124,7 @@ def test_half_steps_by_hand():
     # corner that is T + D/4
     step = 0.005
     settings = Settings(*(numpy.full(1, step / 2) for _ in range(3)), numpy.zeros(1))
-    figure = budget.nonlinearity(budget.random_grid(errors(), settings) + ideal())[0]
+    figure = nonlinearity(budget.random_grid(errors(), settings) + ideal())[0]
     assert figure == pytest.approx(100 * (step / 2 + step / 2 / 4) / 2.5, rel=1e-3)
 
 
@@ -201,7 +196,7 @@ def test_a_bit_threshold_drifts_with_temperature():
     assert (nominal - cold) / nominal == pytest.approx(0.001 / (1.3 * 8.617e-5 * 233.15), rel=1e-3)
 
 
-# ledgers that judge, from studies set by hand
+# ledgers that judge, from studies with fixed figures
 
 def offset_study(values):
     corners = [SimpleNamespace(name=f"c{index}") for index in range(len(values))]

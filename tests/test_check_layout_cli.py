@@ -60,12 +60,17 @@ def test_missing_manifest_fails(library, monkeypatch, capsys):
     assert lines[1].startswith("bad input: cannot read manifest build/manifests/quad_p_row.json")
 
 
-def test_absent_group_device_fails(library, tmp_path, capsys):
+def edited_manifest(library, tmp_path, edit):
+    """A copy of quad_n_row's manifest under tmp_path, changed by edit, that points at the library's GDS."""
     manifest = json.loads((library / "build" / "manifests" / "quad_n_row.json").read_text())
     manifest["gds"] = str(library / manifest["gds"])
-    manifest["groups"][0]["devices"]["m5"] = 2
+    edit(manifest)
     (tmp_path / "manifests").mkdir()
     (tmp_path / "manifests" / "quad_n_row.json").write_text(json.dumps(manifest))
+
+
+def test_absent_group_device_fails(library, tmp_path, capsys):
+    edited_manifest(library, tmp_path, lambda manifest: manifest["groups"][0]["devices"].update(m5=2))
 
     assert main(["--out", str(tmp_path), "check-layout", str(library / "signoff.toml")]) == 1
     output = capsys.readouterr().out
@@ -74,11 +79,7 @@ def test_absent_group_device_fails(library, tmp_path, capsys):
 
 
 def test_built_cell_without_its_group_fails(library, tmp_path, capsys):
-    manifest = json.loads((library / "build" / "manifests" / "quad_n_row.json").read_text())
-    manifest["gds"] = str(library / manifest["gds"])
-    manifest["groups"] = []
-    (tmp_path / "manifests").mkdir()
-    (tmp_path / "manifests" / "quad_n_row.json").write_text(json.dumps(manifest))
+    edited_manifest(library, tmp_path, lambda manifest: manifest.update(groups=[]))
 
     assert main(["--out", str(tmp_path), "check-layout", str(library / "signoff.toml")]) == 1
     output = capsys.readouterr().out

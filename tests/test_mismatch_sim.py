@@ -132,7 +132,7 @@ def trimmed(folder, section, corner, seed):
         found = budget.figures(lambda chosen: [lookup[point] for point in chosen])
         settings[name] -= found[name] / budget.SENSITIVITY[name]
     values = grid(folder / "corner", section, corner.temp, settings, seed)
-    return float(budget.nonlinearity(values[:, None])[0]), settings
+    return float(ledgers.nonlinearity(values[:, None])[0]), settings
 
 
 def test_trimmed_residual_against_runs(tmp_path, study):

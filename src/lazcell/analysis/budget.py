@@ -5,28 +5,28 @@ import numpy
 
 from . import design
 from .design import FVF_BIAS, IB_LOOP, RESTORE, SCALE, STANDING, UNIT
-from .devices import size_key
-from .ledgers import (FULL_SCALE_UA, Ledger, LedgerError, judge, levels, pick_worst, squarer_output,
-                      systematic_output, thermal_voltage)
+from .devices import TRIM_TEMP, size_key
+from .ledgers import (SLOPE, Corner, Ledger, LedgerError, judge, levels, nonlinearity, pick_worst, process_of,
+                      squarer_output, systematic_output, thermal_voltage)
 from .mismatch import Draws
 
 FEED = IB_LOOP - STANDING
 FOLLOWER = IB_LOOP / 2
 EDGE = design.INPUT_RANGE
 
-# groups of random error; a copy of an input pin belongs to the input path, every other pair to the core
+# groups of random error; a device of an input pin belongs to the input path, every other one to the core
 CORE = "core"
 INPUT = "input path"
 GROUPS = (CORE, INPUT)
-FEED_COPIES = ("pf1", "pf2", "pfh", "pfd")
 
 
-def group_of(copy):
-    if copy.startswith("m") and copy[1:2] in "1234" and len(copy) == 3:
-        return CORE
-    if copy.endswith(("x", "y", "x0", "x1", "y0", "y1")) and not copy.startswith(FEED_COPIES):
-        return INPUT
-    return CORE
+def group_of(name):
+    return INPUT if name.endswith(("x", "y", "x0", "x1", "y0", "y1")) else CORE
+
+
+def weak_inversion_ratio(temp_c):
+    """gm/ID in 1/V of a device in weak inversion."""
+    return 1 / (SLOPE * thermal_voltage(temp_c))
 
 
 class Errors:
@@ -105,20 +105,28 @@ def squarer_terms(errors, tag, ix, iy, nodes=None):
             "copy": errors.copy(f"mc{tag}", f"md{tag}", STANDING)}
 
 
+def input_error(terms, current, shift=0.0):
+    """Error of a squarer's Iin (uA), half of I4 - I3 less the ideal, at a closure current.
+
+    A balance current goes to both feeds alike, so it leaves the difference.
+    """
+    return (terms["feed_h"] - terms["feed_d3"] + terms["injected_h"] - terms["injected_d3"]
+            + terms["copy"] * current) / 2 + shift
+
+
 def closure_current(terms, shift=0.0, balance=0.0):
     """Closure diode current of one squarer, from I3 + I4 = 2 bias + 2 IO and IO = Iin^2/(4 bias).
 
     A shift steers current from d3 to h; a balance current adds to the loop bias and to both feeds.
     """
     bias = terms["bias"] + balance
-    feed_h, feed_d3 = terms["feed_h"] + balance, terms["feed_d3"] + balance
-    into_h = terms["iin"] + terms["injected_h"] + shift
-    into_d3 = -terms["iin"] + terms["injected_d3"] - shift
+    feeds = terms["feed_h"] + terms["feed_d3"] + 2 * balance
+    injected_sum = terms["injected_h"] + terms["injected_d3"]
     current = STANDING + terms["iin"] ** 2 / (4 * IB_LOOP)
     for _ in range(4):
-        iin = (feed_h + into_h + (1 + terms["copy"]) * current - feed_d3 - into_d3 - current) / 2
+        iin = terms["iin"] + input_error(terms, current, shift)
         io = iin ** 2 / (4 * bias)
-        current = (2 * bias + 2 * io - feed_h - feed_d3 - into_h - into_d3) / (2 + terms["copy"])
+        current = (2 * bias + 2 * io - feeds - injected_sum) / (2 + terms["copy"])
     return current
 
 
@@ -133,9 +141,6 @@ class Settings:
     @classmethod
     def zero(cls, samples):
         return cls(*(numpy.zeros(samples) for _ in range(4)))
-
-    def copy(self):
-        return Settings(self.a.copy(), self.b.copy(), self.balance.copy(), self.out.copy())
 
 
 def output_copies(errors):
@@ -164,18 +169,9 @@ def grid_points():
     return [(ix, iy) for iy in design.GRID for ix in design.GRID]
 
 
-def nonlinearity(total, points=None):
-    """Nonlinearity (%) of every column of a grid of Iout, as the dc bench defines it."""
-    points = points if points is not None else grid_points()
-    x = numpy.array([point[0] for point in points])
-    y = numpy.array([point[1] for point in points])
-    zero = numpy.flatnonzero((x == 0) & (y == 0))
-    if len(zero) != 1 or total.shape[0] != len(points):
-        raise LedgerError("a grid needs exactly one zero point and one row a point")
-    z = total - total[zero[0]]
-    xy = (x * y)[:, None]
-    k = (xy * z).sum(0) / (xy * xy).sum()
-    return 100 * numpy.abs(z - k * xy).max(0) / FULL_SCALE_UA
+def ideal(points=None):
+    """Ix Iy/IB at every point, one row a point."""
+    return numpy.array([[ix * iy / design.IB] for ix, iy in (points or grid_points())])
 
 
 # the trim search, as the benches run it: each trim against the figure that only it moves
@@ -248,18 +244,25 @@ class Dac:
     def bits_with_sign(self):
         return self.bits + (1 if self.signed else 0)
 
+    def counts(self):
+        """(kind, units) of each bit."""
+        return [(kind, weight if kind == "fine" else weight // self.coarse)
+                for weight, kind in zip(self.weights, self.kinds)]
+
     def units(self):
-        fine = sum(weight for weight, kind in zip(self.weights, self.kinds) if kind == "fine")
-        coarse = sum(weight // self.coarse for weight, kind in zip(self.weights, self.kinds) if kind == "coarse")
-        return fine, coarse
+        fine = sum(count for kind, count in self.counts() if kind == "fine")
+        return fine, sum(count for kind, count in self.counts() if kind == "coarse")
+
+    def bit_sigmas(self):
+        """Current sigma of each bit in uA of the quantity."""
+        return [weight * self.step * (self.sigma_fine if kind == "fine" else self.sigma_coarse) / math.sqrt(count)
+                for weight, (kind, count) in zip(self.weights, self.counts())]
 
     def margins(self):
         """Headroom of each bit above the first, in steps, against the bits below it at three sigma."""
         result, below, variance = [], 0, 0.0
-        for index, (weight, kind) in enumerate(zip(self.weights, self.kinds)):
-            unit_sigma = self.sigma_fine if kind == "fine" else self.sigma_coarse * self.coarse
-            count = weight if kind == "fine" else weight // self.coarse
-            own = count * unit_sigma ** 2
+        for index, (weight, sigma) in enumerate(zip(self.weights, self.bit_sigmas())):
+            own = (sigma / self.step) ** 2
             if index:
                 result.append(1 + below - weight - DAC_SIGMAS * math.sqrt(own + variance))
             below += weight
@@ -305,9 +308,8 @@ class DacDraws:
         """units gives (AVT in mV um, Abeta in % um, gate area) of the fine unit, the coarse unit and the sink."""
         self.dac = dac
         self.threshold, self.factor = [], []
-        for weight, kind in zip(dac.weights, dac.kinds):
+        for kind, count in dac.counts():
             avt, abeta, unit_area = units[kind]
-            count = weight if kind == "fine" else weight // dac.coarse
             area = count * unit_area
             self.threshold.append(generator.normal(0.0, avt * 1e-3 / math.sqrt(area), samples))
             self.factor.append(generator.normal(0.0, abeta * 1e-2 / math.sqrt(area), samples))
@@ -320,12 +322,12 @@ class DacDraws:
 
     def weights(self, temp_c):
         """Each bit's value in uA of the quantity at a temperature; the units sit in weak inversion."""
-        ratio = 1 / (1.3 * thermal_voltage(temp_c))
+        ratio = weak_inversion_ratio(temp_c)
         return [weight * self.dac.step * (1 - ratio * threshold + factor)
                 for weight, threshold, factor in zip(self.dac.weights, self.threshold, self.factor)]
 
     def sink(self, temp_c):
-        ratio = 1 / (1.3 * thermal_voltage(temp_c))
+        ratio = weak_inversion_ratio(temp_c)
         return 1 - ratio * self.sink_threshold + self.sink_factor
 
     def code(self, target, temp_c):
@@ -382,11 +384,11 @@ class Process:
 
     def read(self, corner, settings, points):
         errors = Errors(corner, self.draws, self.groups)
-        values = random_grid(errors, settings, points)
         if self.systematic:
-            values = values + numpy.array([systematic_output(corner, ix, iy) - ix * iy / design.IB
-                                           for ix, iy in points])[:, None]
-        return values + numpy.array([ix * iy / design.IB for ix, iy in points])[:, None]
+            base = numpy.array([[systematic_output(corner, ix, iy)] for ix, iy in points])
+        else:
+            base = ideal(points)
+        return random_grid(errors, settings, points) + base
 
     def _search(self):
         settings = Settings.zero(self.draws.samples)
@@ -418,11 +420,8 @@ class Process:
         settings = self.settings_at(corner) if trimmed else Settings.zero(self.draws.samples)
         terms = squarer_terms(errors, tag, ix, iy)
         shift = getattr(settings, tag)
-        balance = settings.balance if tag == "b" else 0.0
-        current = closure_current(terms, shift, balance)
-        into_h = terms["iin"] + terms["injected_h"] + shift + terms["feed_h"] + balance
-        into_d3 = -terms["iin"] + terms["injected_d3"] - shift + terms["feed_d3"] + balance
-        return (into_h + terms["copy"] * current - into_d3) / 2 - terms["iin"]
+        current = closure_current(terms, shift, settings.balance if tag == "b" else 0.0)
+        return input_error(terms, current, shift)
 
 
 # the study that the mismatch ledgers read
@@ -462,15 +461,14 @@ class Study:
     """The runs of the mismatch ledgers: 20 samples for the worst-sample figures, 400 for the sigmas."""
 
     def __init__(self, table, corner_list, calibrations, devices):
-        from .ledgers import Corner
         self.corners = corner_list
         self.calibrations = calibrations
         self.devices = devices
         self.trim = {}
         for corner in corner_list:
-            process = corner.name.split("_")[0]
+            process = process_of(corner.name)
             if process not in self.trim:
-                self.trim[process] = Corner(table, f"{process}_27", 27.0, corner.vdd, devices)
+                self.trim[process] = Corner(table, f"{process}_{TRIM_TEMP}", float(TRIM_TEMP), corner.vdd, devices)
         self.draws = Draws(calibrations, devices, SAMPLES, SAMPLE_SEED)
         self.sigma_draws = Draws(calibrations, devices, SIGMA_SAMPLES, SIGMA_SEED)
         self.targets = {process: Process(corner, self.sigma_draws, None, quantized=False)
@@ -483,13 +481,12 @@ class Study:
                            for process, corner in self.trim.items()}
 
     def process_of(self, corner):
-        return corner.name.split("_")[0]
+        return process_of(corner.name)
 
     def unit_sigma(self, size):
         """Relative sigma of one DAC unit; the units sit in weak inversion, where gm/ID is 1/(n UT)."""
         kind, w, l = design.SIZES[size]
-        ratio = 1 / (1.3 * thermal_voltage(27.0))
-        return self.calibrations[kind].sigma(ratio, w * l, size_key(kind, w, l))
+        return self.calibrations[kind].sigma(weak_inversion_ratio(TRIM_TEMP), w * l, size_key(kind, w, l))
 
     def error_spread(self, name):
         """|mean| + RANGE_SIGMAS sigma of the setting each trim must reach, worst process, and its sigma."""
@@ -535,9 +532,7 @@ class Study:
             shifts = []
             for tag in "ab":
                 terms = squarer_terms(errors, tag, 0.0, 0.0, nodes)
-                closure = closure_current(terms)
-                shifts.append((terms["feed_h"] + terms["injected_h"] + (1 + terms["copy"]) * closure
-                               - terms["feed_d3"] - terms["injected_d3"] - closure) / 2)
+                shifts.append(input_error(terms, closure_current(terms)))
             part = corner.part(name)
             rows.append([name, reference, group_of(name), f"{part.units} x {part.w:g}/{part.l:g}",
                          1e3 * float(numpy.std(shifts[0])), 1e3 * float(numpy.std(shifts[1])),
@@ -602,8 +597,7 @@ class Study:
         half_steps = Settings(*(numpy.full(1, self.dacs[name].step / 2) for name in ("a", "b", "balance")),
                               numpy.zeros(1))
         quiet = Errors(corner, Isolated(self.draws, set()))
-        figures_of["steps"] = float(nonlinearity(random_grid(quiet, half_steps)
-                                                 + numpy.array([[ix * iy / design.IB] for ix, iy in grid_points()]))[0])
+        figures_of["steps"] = float(nonlinearity(random_grid(quiet, half_steps) + ideal())[0])
         together = nonlinearity(self.runs[self.process_of(corner)].grid(corner))
         figures_of["all"] = float(numpy.max(together))
         figures_of["median"] = float(numpy.median(together))
@@ -627,12 +621,7 @@ class Study:
     def dac_sigma(self, name):
         """Sigma (uA) of a DAC's error on the closure current at full code: a steering DAC's total against its
         fixed sinks, halved, and for the balance trim the bias output against the mean of the feed outputs."""
-        dac = self.dacs[name]
-        variance = 0.0
-        for weight, kind in zip(dac.weights, dac.kinds):
-            unit_sigma = dac.sigma_fine if kind == "fine" else dac.sigma_coarse
-            count = weight if kind == "fine" else weight // dac.coarse
-            variance += (weight * dac.step * unit_sigma / math.sqrt(count)) ** 2
+        variance = sum(sigma ** 2 for sigma in self.dacs[name].bit_sigmas())
         if name == "balance":
             return math.sqrt(variance * (1 + 0.25 + 0.25))
         return math.sqrt(2 * variance) / 2

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from functools import partial
 
 # currents in uA, sizes in um
 IB = 10.0
@@ -12,9 +13,6 @@ STANDING = UNIT         # standing current of each squarer output, cancelled at 
 FVF_BIAS = 2 * UNIT     # follower bias of the input stage's pfet FVF
 QUIESCENT = 2 * UNIT    # class-AB quiescent current of each pin half
 SHIFT_BIAS = 2 * UNIT   # bias of each level-shift follower
-
-# attempts may switch this on to cascode mob like moa
-CASCODED_INVERTER_INPUT = False
 
 VDD = "vdd"
 VSS = "vss"
@@ -79,79 +77,83 @@ SIZES = {
 }
 
 
-def unit(name, size, units, role, drain, gate, source, where):
-    kind, w, l = SIZES[size]
+def unit(sizes, name, size, units, role, drain, gate, source, where):
+    kind, w, l = sizes[size]
     return Device(name, kind, w, l, units, role, drain, gate, source, where, size)
 
 
-def reference():
+def reference(sizes=None):
+    sized = partial(unit, sizes or SIZES)
     return [
-        unit("mr", "reference", 8, "dc", "ib", "ib", VSS, "ib diode, the reference of every DC current"),
-        unit("mrc", "reference", 1, "dc", "pr", "ib", VSS, "one unit of IB into the pfet reference"),
-        unit("mrp", "source", 1, "dc", "ypr", "pr", VDD, "pfet reference diode, cascoded like the feeds"),
-        unit("kpr", "cascode_p", 1, "cascode", "pr", "vcp", "ypr", "cascode of the pfet reference"),
-        unit("pg", "source", 2, "bias", "g", "pr", VDD, "feed of the loop gate diode"),
-        unit("mg", "gate_level", 1, "bias", "g", "g", VSS, "gate level of m1 and m3, sets x1 by its overdrive"),
-        unit("prl", "source", 1, "bias", "rl", "pr", VDD, "feed of the low-overdrive sink reference"),
-        unit("mrl", "low", 1, "bias", "rl", "rl", VSS, "low-overdrive sink reference"),
-        unit("ncp", "reference", 1, "bias", "vcp", "ib", VSS, "sink of the feed cascode bias"),
-        unit("mvcp", "bias_vcp", 1, "bias", "vcp", "vcp", VDD, "gate of the feed cascodes"),
-        unit("pcn", "source", 1, "bias", "vcn", "pr", VDD, "feed of the inverter cascode bias"),
-        unit("mvcn", "bias_vcn", 1, "bias", "vcn", "vcn", VSS, "gate of the inverter cascodes"),
-        unit("pci", "source", 1, "bias", "vci", "pr", VDD, "feed of the input nfet cascode bias"),
-        unit("mci", "bias_vci", 1, "bias", "vci", "vci", VSS, "gate of the input nfet cascodes"),
-        unit("ncq", "low", 1, "bias", "vcq", "rl", VSS, "sink of the input pfet cascode bias"),
-        unit("mvcq", "bias_vcq", 1, "bias", "vcq", "vcq", VDD, "gate of the input pfet cascodes"),
-        unit("nbp", "low", 1, "bias", "vbp", "rl", VSS, "sink of the input FVF follower bias"),
-        unit("mbp", "bias_vbp", 1, "bias", "vbp", "vbp", VDD, "gate of the input FVF followers"),
-        unit("nck", "low", 1, "bias", "vck", "rl", VSS, "sink of the delay cascode bias"),
-        unit("mvck", "bias_vck", 1, "bias", "vck", "vck", VDD, "gate of the delay cascode"),
+        sized("mr", "reference", 8, "dc", "ib", "ib", VSS, "ib diode, the reference of every DC current"),
+        sized("mrc", "reference", 1, "dc", "pr", "ib", VSS, "one unit of IB into the pfet reference"),
+        sized("mrp", "source", 1, "dc", "ypr", "pr", VDD, "pfet reference diode, cascoded like the feeds"),
+        sized("kpr", "cascode_p", 1, "cascode", "pr", "vcp", "ypr", "cascode of the pfet reference"),
+        sized("pg", "source", 2, "bias", "g", "pr", VDD, "feed of the loop gate diode"),
+        sized("mg", "gate_level", 1, "bias", "g", "g", VSS, "gate level of m1 and m3, sets x1 by its overdrive"),
+        sized("prl", "source", 1, "bias", "rl", "pr", VDD, "feed of the low-overdrive sink reference"),
+        sized("mrl", "low", 1, "bias", "rl", "rl", VSS, "low-overdrive sink reference"),
+        sized("ncp", "reference", 1, "bias", "vcp", "ib", VSS, "sink of the feed cascode bias"),
+        sized("mvcp", "bias_vcp", 1, "bias", "vcp", "vcp", VDD, "gate of the feed cascodes"),
+        sized("pcn", "source", 1, "bias", "vcn", "pr", VDD, "feed of the inverter cascode bias"),
+        sized("mvcn", "bias_vcn", 1, "bias", "vcn", "vcn", VSS, "gate of the inverter cascodes"),
+        sized("pci", "source", 1, "bias", "vci", "pr", VDD, "feed of the input nfet cascode bias"),
+        sized("mci", "bias_vci", 1, "bias", "vci", "vci", VSS, "gate of the input nfet cascodes"),
+        sized("ncq", "low", 1, "bias", "vcq", "rl", VSS, "sink of the input pfet cascode bias"),
+        sized("mvcq", "bias_vcq", 1, "bias", "vcq", "vcq", VDD, "gate of the input pfet cascodes"),
+        sized("nbp", "low", 1, "bias", "vbp", "rl", VSS, "sink of the input FVF follower bias"),
+        sized("mbp", "bias_vbp", 1, "bias", "vbp", "vbp", VDD, "gate of the input FVF followers"),
+        sized("nck", "low", 1, "bias", "vck", "rl", VSS, "sink of the delay cascode bias"),
+        sized("mvck", "bias_vck", 1, "bias", "vck", "vck", VDD, "gate of the delay cascode"),
     ]
 
 
-def squarer(tag):
+def squarer(tag, sizes=None):
+    sized = partial(unit, sizes or SIZES)
+
     def node(name):
         return f"{name}{tag}"
 
     return [
-        unit(f"pf1{tag}", "source", 2, "dc", node("d1"), "pr", VDD, f"feed of the follower m1{tag}"),
-        unit(f"pf2{tag}", "source", 2, "dc", node("d2"), "pr", VDD, f"feed of the follower m2{tag}"),
-        unit(f"m1{tag}", "loop", 2, "loop", node("d1"), "g", node("x1"), "up device and follower, source x1"),
-        unit(f"m2{tag}", "loop", 2, "loop", node("d2"), node("h"), node("x2"), "up device and follower, source x2"),
-        unit(f"m3{tag}", "loop", 4, "loop", node("d3"), "g", node("x2"), "down device, drain d3"),
-        unit(f"m4{tag}", "loop", 4, "loop", node("h"), node("h"), node("x1"), "down device, diode at h"),
-        unit(f"m5{tag}", "feedback", 1, "follower", node("x1"), node("s1"), VSS, "FVF feedback of m1, sinks x1"),
-        unit(f"m6{tag}", "feedback", 1, "follower", node("x2"), node("s2"), VSS, "FVF feedback of m2, sinks x2"),
-        unit(f"m7{tag}", "shift", 1, "follower", VDD, node("d1"), node("s1"), "level shift from d1 to the gate of m5"),
-        unit(f"m8{tag}", "shift", 1, "follower", VDD, node("d2"), node("s2"), "level shift from d2 to the gate of m6"),
-        unit(f"n7{tag}", "reference", 2, "dc", node("s1"), "ib", VSS, "bias of the level shift m7"),
-        unit(f"n8{tag}", "reference", 2, "dc", node("s2"), "ib", VSS, "bias of the level shift m8"),
-        unit(f"pfh{tag}", "source", 3, "dc", node("yfh"), "pr", VDD, "standing feed of h, IB/2 less the standing output"),
-        unit(f"kfh{tag}", "cascode_p", 3, "cascode", node("h"), "vcp", node("yfh"), "cascode of the feed of h"),
-        unit(f"pfd{tag}", "source", 3, "dc", node("yfd"), "pr", VDD, "standing feed of d3, IB/2 less the standing output"),
-        unit(f"kfd{tag}", "cascode_p", 3, "cascode", node("d3"), "vcp", node("yfd"), "cascode of the feed of d3"),
-        unit(f"md{tag}", "closure", 1, "signal", node("d3"), node("d3"), VDD, "closure diode, carries IO + s"),
-        unit(f"mc{tag}", "closure", 1, "signal", node("h"), node("d3"), VDD, "copy of the closure into h"),
+        sized(f"pf1{tag}", "source", 2, "dc", node("d1"), "pr", VDD, f"feed of the follower m1{tag}"),
+        sized(f"pf2{tag}", "source", 2, "dc", node("d2"), "pr", VDD, f"feed of the follower m2{tag}"),
+        sized(f"m1{tag}", "loop", 2, "loop", node("d1"), "g", node("x1"), "up device and follower, source x1"),
+        sized(f"m2{tag}", "loop", 2, "loop", node("d2"), node("h"), node("x2"), "up device and follower, source x2"),
+        sized(f"m3{tag}", "loop", 4, "loop", node("d3"), "g", node("x2"), "down device, drain d3"),
+        sized(f"m4{tag}", "loop", 4, "loop", node("h"), node("h"), node("x1"), "down device, diode at h"),
+        sized(f"m5{tag}", "feedback", 1, "follower", node("x1"), node("s1"), VSS, "FVF feedback of m1, sinks x1"),
+        sized(f"m6{tag}", "feedback", 1, "follower", node("x2"), node("s2"), VSS, "FVF feedback of m2, sinks x2"),
+        sized(f"m7{tag}", "shift", 1, "follower", VDD, node("d1"), node("s1"), "level shift from d1 to the gate of m5"),
+        sized(f"m8{tag}", "shift", 1, "follower", VDD, node("d2"), node("s2"), "level shift from d2 to the gate of m6"),
+        sized(f"n7{tag}", "reference", 2, "dc", node("s1"), "ib", VSS, "bias of the level shift m7"),
+        sized(f"n8{tag}", "reference", 2, "dc", node("s2"), "ib", VSS, "bias of the level shift m8"),
+        sized(f"pfh{tag}", "source", 3, "dc", node("yfh"), "pr", VDD, "standing feed of h, IB/2 less the standing output"),
+        sized(f"kfh{tag}", "cascode_p", 3, "cascode", node("h"), "vcp", node("yfh"), "cascode of the feed of h"),
+        sized(f"pfd{tag}", "source", 3, "dc", node("yfd"), "pr", VDD, "standing feed of d3, IB/2 less the standing output"),
+        sized(f"kfd{tag}", "cascode_p", 3, "cascode", node("d3"), "vcp", node("yfd"), "cascode of the feed of d3"),
+        sized(f"md{tag}", "closure", 1, "signal", node("d3"), node("d3"), VDD, "closure diode, carries IO + s"),
+        sized(f"mc{tag}", "closure", 1, "signal", node("h"), node("d3"), VDD, "copy of the closure into h"),
     ]
 
 
-def output():
+def output(sizes=None, cascoded_inverter_input=False):
+    sized = partial(unit, sizes or SIZES)
     devices = [
-        unit("moa", "closure", 2, "signal", "yoa", "d3a", VDD, "copy of squarer a's closure, twice its current"),
-        unit("koa", "delay", 2, "signal", "out", "vck", "yoa", "cascode whose pole matches the inverter's"),
+        sized("moa", "closure", 2, "signal", "yoa", "d3a", VDD, "copy of squarer a's closure, twice its current"),
+        sized("koa", "delay", 2, "signal", "out", "vck", "yoa", "cascode whose pole matches the inverter's"),
     ]
-    if CASCODED_INVERTER_INPUT:
+    if cascoded_inverter_input:
         devices += [
-            unit("mob", "closure", 1, "signal", "yob", "d3b", VDD, "copy of squarer b's closure into the inverter"),
-            unit("kob", "delay", 1, "signal", "ni", "vck", "yob", "cascode that gives mob the drain voltage of moa"),
+            sized("mob", "closure", 1, "signal", "yob", "d3b", VDD, "copy of squarer b's closure into the inverter"),
+            sized("kob", "delay", 1, "signal", "ni", "vck", "yob", "cascode that gives mob the drain voltage of moa"),
         ]
     else:
-        devices += [unit("mob", "closure", 1, "signal", "ni", "d3b", VDD, "copy of squarer b's closure into the inverter")]
+        devices += [sized("mob", "closure", 1, "signal", "ni", "d3b", VDD, "copy of squarer b's closure into the inverter")]
     devices += [
-        unit("kni", "cascode_n", 1, "signal", "ni", "vcn", "zi", "cascode of the inverter diode"),
-        unit("ni", "inverter", 1, "signal", "zi", "ni", VSS, "inverter diode"),
-        unit("nic", "inverter", 2, "signal", "zo", "ni", VSS, "inverter output, sinks twice squarer b's output"),
-        unit("kno", "cascode_n", 2, "signal", "out", "vcn", "zo", "cascode of the inverter output"),
+        sized("kni", "cascode_n", 1, "signal", "ni", "vcn", "zi", "cascode of the inverter diode"),
+        sized("ni", "inverter", 1, "signal", "zi", "ni", VSS, "inverter diode"),
+        sized("nic", "inverter", 2, "signal", "zo", "ni", VSS, "inverter output, sinks twice squarer b's output"),
+        sized("kno", "cascode_n", 2, "signal", "out", "vcn", "zo", "cascode of the inverter output"),
     ]
     return devices
 
@@ -163,46 +165,48 @@ INJECTIONS = {
 }
 
 
-def input_stage(pin):
+def input_stage(pin, sizes=None):
+    sized = partial(unit, sizes or SIZES)
+
     def node(name):
         return f"{name}{pin}"
 
     pin_node = f"i{pin}"
     devices = [
-        unit(f"kd{pin}", "pin_cascode", 2, "cascode", pin_node, "vci", node("zd"), "cascode of the pull diode"),
-        unit(f"nd{pin}", "pin", 2, "signal", node("zd"), pin_node, VSS, "pull half, diode at the pin"),
-        unit(f"nu{pin}", "pin", 2, "signal", node("q"), node("vb"), pin_node, "push half, from q into the pin"),
-        unit(f"pq{pin}", "source", 1, "bias", node("vb"), "pr", VDD, "feed of the replica stack"),
-        unit(f"rt{pin}", "pin", 1, "bias", node("vb"), node("vb"), node("rb"), "replica of the push half"),
-        unit(f"rb{pin}", "pin", 1, "bias", node("rb"), node("rb"), VSS, "replica of the pull half"),
-        unit(f"pf{pin}", "fvf", 4, "signal", node("yq"), node("rp"), VDD, "FVF device, carries the push half and the FVF bias"),
-        unit(f"kq{pin}", "fvf_cascode", 4, "cascode", node("q"), "vcq", node("yq"), "cascode of the FVF device"),
-        unit(f"pw{pin}", "fvf_follower", 1, "follower", node("rp"), "vbp", node("q"), "FVF follower, holds q"),
-        unit(f"nw{pin}", "reference", 2, "dc", node("rp"), "ib", VSS, "FVF follower bias"),
-        unit(f"ndi{pin}", "pin", 1, "signal", node("zdi"), pin_node, VSS, "half copy of the pull half, to be inverted"),
-        unit(f"kdi{pin}", "pin_cascode", 1, "cascode", node("pn"), "vci", node("zdi"), "its cascode"),
-        unit(f"mpn{pin}", "fvf", 1, "signal", node("ypn"), node("pn"), VDD, "inverted pull half, pfet diode"),
-        unit(f"kpn{pin}", "fvf_cascode", 1, "cascode", node("pn"), "vcq", node("ypn"), "its cascode"),
-        unit(f"pfi{pin}", "fvf", 2, "signal", node("ypi"), node("rp"), VDD, "half copy of the FVF device, to be inverted"),
-        unit(f"kpi{pin}", "fvf_cascode", 2, "cascode", node("np"), "vcq", node("ypi"), "its cascode"),
-        unit(f"nwi{pin}", "reference", 1, "dc", node("np"), "ib", VSS, "removes the FVF bias from the inverted push half"),
-        unit(f"knp{pin}", "pin_cascode", 1, "cascode", node("np"), "vci", node("znp"), "cascode of the inverted push diode"),
-        unit(f"mnp{pin}", "pin", 1, "signal", node("znp"), node("np"), VSS, "inverted push half, nfet diode"),
+        sized(f"kd{pin}", "pin_cascode", 2, "cascode", pin_node, "vci", node("zd"), "cascode of the pull diode"),
+        sized(f"nd{pin}", "pin", 2, "signal", node("zd"), pin_node, VSS, "pull half, diode at the pin"),
+        sized(f"nu{pin}", "pin", 2, "signal", node("q"), node("vb"), pin_node, "push half, from q into the pin"),
+        sized(f"pq{pin}", "source", 1, "bias", node("vb"), "pr", VDD, "feed of the replica stack"),
+        sized(f"rt{pin}", "pin", 1, "bias", node("vb"), node("vb"), node("rb"), "replica of the push half"),
+        sized(f"rb{pin}", "pin", 1, "bias", node("rb"), node("rb"), VSS, "replica of the pull half"),
+        sized(f"pf{pin}", "fvf", 4, "signal", node("yq"), node("rp"), VDD, "FVF device, carries the push half and the FVF bias"),
+        sized(f"kq{pin}", "fvf_cascode", 4, "cascode", node("q"), "vcq", node("yq"), "cascode of the FVF device"),
+        sized(f"pw{pin}", "fvf_follower", 1, "follower", node("rp"), "vbp", node("q"), "FVF follower, holds q"),
+        sized(f"nw{pin}", "reference", 2, "dc", node("rp"), "ib", VSS, "FVF follower bias"),
+        sized(f"ndi{pin}", "pin", 1, "signal", node("zdi"), pin_node, VSS, "half copy of the pull half, to be inverted"),
+        sized(f"kdi{pin}", "pin_cascode", 1, "cascode", node("pn"), "vci", node("zdi"), "its cascode"),
+        sized(f"mpn{pin}", "fvf", 1, "signal", node("ypn"), node("pn"), VDD, "inverted pull half, pfet diode"),
+        sized(f"kpn{pin}", "fvf_cascode", 1, "cascode", node("pn"), "vcq", node("ypn"), "its cascode"),
+        sized(f"pfi{pin}", "fvf", 2, "signal", node("ypi"), node("rp"), VDD, "half copy of the FVF device, to be inverted"),
+        sized(f"kpi{pin}", "fvf_cascode", 2, "cascode", node("np"), "vcq", node("ypi"), "its cascode"),
+        sized(f"nwi{pin}", "reference", 1, "dc", node("np"), "ib", VSS, "removes the FVF bias from the inverted push half"),
+        sized(f"knp{pin}", "pin_cascode", 1, "cascode", node("np"), "vci", node("znp"), "cascode of the inverted push diode"),
+        sized(f"mnp{pin}", "pin", 1, "signal", node("znp"), node("np"), VSS, "inverted push half, nfet diode"),
     ]
     for index, target in enumerate(INJECTIONS[pin]["minus"]):
         devices += [
-            unit(f"ndc{pin}{index}", "pin", 1, "signal", node(f"zm{index}"), pin_node, VSS, f"sinks half the pull half from {target}"),
-            unit(f"kdc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zm{index}"), "its cascode"),
-            unit(f"pfc{pin}{index}", "fvf", 2, "signal", node(f"ym{index}"), node("rp"), VDD, f"sources half the push half into {target}"),
-            unit(f"kfc{pin}{index}", "fvf_cascode", 2, "cascode", target, "vcq", node(f"ym{index}"), "its cascode"),
-            unit(f"nwc{pin}{index}", "reference", 1, "dc", target, "ib", VSS, "removes the FVF bias that the copy carries"),
+            sized(f"ndc{pin}{index}", "pin", 1, "signal", node(f"zm{index}"), pin_node, VSS, f"sinks half the pull half from {target}"),
+            sized(f"kdc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zm{index}"), "its cascode"),
+            sized(f"pfc{pin}{index}", "fvf", 2, "signal", node(f"ym{index}"), node("rp"), VDD, f"sources half the push half into {target}"),
+            sized(f"kfc{pin}{index}", "fvf_cascode", 2, "cascode", target, "vcq", node(f"ym{index}"), "its cascode"),
+            sized(f"nwc{pin}{index}", "reference", 1, "dc", target, "ib", VSS, "removes the FVF bias that the copy carries"),
         ]
     for index, target in enumerate(INJECTIONS[pin]["plus"]):
         devices += [
-            unit(f"mpc{pin}{index}", "fvf", 1, "signal", node(f"yp{index}"), node("pn"), VDD, f"sources half the pull half into {target}"),
-            unit(f"kpc{pin}{index}", "fvf_cascode", 1, "cascode", target, "vcq", node(f"yp{index}"), "its cascode"),
-            unit(f"mnc{pin}{index}", "pin", 1, "signal", node(f"zp{index}"), node("np"), VSS, f"sinks half the push half from {target}"),
-            unit(f"knc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zp{index}"), "its cascode"),
+            sized(f"mpc{pin}{index}", "fvf", 1, "signal", node(f"yp{index}"), node("pn"), VDD, f"sources half the pull half into {target}"),
+            sized(f"kpc{pin}{index}", "fvf_cascode", 1, "cascode", target, "vcq", node(f"yp{index}"), "its cascode"),
+            sized(f"mnc{pin}{index}", "pin", 1, "signal", node(f"zp{index}"), node("np"), VSS, f"sinks half the push half from {target}"),
+            sized(f"knc{pin}{index}", "pin_cascode", 1, "cascode", target, "vci", node(f"zp{index}"), "its cascode"),
         ]
     return devices
 
@@ -216,14 +220,9 @@ def device(name, devices=None):
 
 def build(sizes=None, cascoded_inverter_input=False):
     """Every device of the block, with some unit sizes replaced where sizes names them."""
-    global SIZES, CASCODED_INVERTER_INPUT
-    saved = SIZES, CASCODED_INVERTER_INPUT
-    SIZES = {**saved[0], **(sizes or {})}
-    CASCODED_INVERTER_INPUT = cascoded_inverter_input
-    try:
-        return reference() + squarer("a") + squarer("b") + output() + input_stage("x") + input_stage("y")
-    finally:
-        SIZES, CASCODED_INVERTER_INPUT = saved
+    sizes = {**SIZES, **(sizes or {})}
+    return (reference(sizes) + squarer("a", sizes) + squarer("b", sizes)
+            + output(sizes, cascoded_inverter_input) + input_stage("x", sizes) + input_stage("y", sizes))
 
 
 DEVICES = build()
@@ -253,7 +252,7 @@ ATTEMPTS = [
 
 def dac_units():
     """One unit of each trim DAC size, for the device table and the mismatch calibration."""
-    return [unit(f"dac_{size}", size, 1, "trim", "t", "t", VDD if SIZES[size][0] == "pfet" else VSS, "trim DAC unit")
+    return [unit(SIZES, f"dac_{size}", size, 1, "trim", "t", "t", VDD if SIZES[size][0] == "pfet" else VSS, "trim DAC unit")
             for size in ("dac", "dac_coarse", "dac_sink", "dac_switch")]
 
 

@@ -434,12 +434,13 @@ def extract(parts, corners_file="signoff/multiplier.limits.toml", build="build")
 
 
 def at(table, corner, part):
-    """The unit record of a device (or of a (kind, w, l) triple) at one corner."""
-    if isinstance(part, tuple):
-        kind, w, l = part
+    """The unit record of a device, a (kind, w, l) triple or a size key at one corner."""
+    if isinstance(part, str):
+        key = part
+    elif isinstance(part, tuple):
+        key = size_key(*part)
     else:
-        kind, w, l = part.kind, part.w, part.l
-    key = size_key(kind, w, l)
+        key = key_of(part)
     try:
         record = table[corner][key]
     except KeyError:

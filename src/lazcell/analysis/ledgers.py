@@ -494,16 +494,21 @@ def feed_error(corner, v, tag):
     return (into_h - into_d3) / 2
 
 
+def iin_error(corner, v, flow, ratios, tag):
+    """Systematic Iin error of one squarer in uA: the feeds' and the closure copy's, half each."""
+    return feed_error(corner, v, tag) + (ratios[f"mc{tag}"] - 1) * flow[f"closure{tag}"] / 2
+
+
 def block_output(corner, ix, iy, systematic=True):
     """Iout at one grid point from both squarer laws and, with systematic, the copy ratios of the paths."""
     v, flow = levels(corner, ix, iy)
     inputs = design.squarer_inputs(ix, iy)
     io = {}
+    ratios = closure_ratios(corner, v, flow) if systematic else None
     for tag in "ab":
         iin = inputs[tag]
         if systematic:
-            ratios = closure_ratios(corner, v, flow)
-            iin = iin + feed_error(corner, v, tag) + (ratios[f"mc{tag}"] - 1) * flow[f"closure{tag}"] / 2
+            iin = iin + iin_error(corner, v, flow, ratios, tag)
         io[tag] = squarer_output(corner, tag, iin, v if systematic else None)
     if not systematic:
         return RESTORE * (io["a"] - io["b"])
@@ -527,8 +532,6 @@ def grid_figures(outputs):
     zero = iout[(x == 0) & (y == 0)][0]
     z = iout - zero
     xy = x * y
-    k = (xy @ z) / (xy @ xy)
-    nonlinearity = 100 * numpy.max(numpy.abs(z - k * xy)) / FULL_SCALE_UA
     linear = numpy.stack([x, y, x * x + y * y], 1)
     slopes, *_ = numpy.linalg.lstsq(linear, z, rcond=None)
     untilted = z - linear @ slopes
@@ -539,7 +542,22 @@ def grid_figures(outputs):
     trimmed_basis = numpy.stack([xy, numpy.ones_like(x), x, y, x * x + y * y], 1)
     coefficients, *_ = numpy.linalg.lstsq(trimmed_basis, iout, rcond=None)
     trimmed = 100 * numpy.max(numpy.abs(iout - trimmed_basis @ coefficients)) / FULL_SCALE_UA
-    return {"nonlinearity": float(nonlinearity), "trimmed": float(trimmed), "offset": float(zero), **gains}
+    worst = nonlinearity(iout[:, None], [(point[0], point[1]) for point in outputs])[0]
+    return {"nonlinearity": float(worst), "trimmed": float(trimmed), "offset": float(zero), **gains}
+
+
+def nonlinearity(total, points=None):
+    """Nonlinearity (%) of every column of a grid of Iout, as the dc bench defines it; one row a point."""
+    points = points if points is not None else [(ix, iy) for iy in design.GRID for ix in design.GRID]
+    x = numpy.array([point[0] for point in points])
+    y = numpy.array([point[1] for point in points])
+    zero = numpy.flatnonzero((x == 0) & (y == 0))
+    if len(zero) != 1 or total.shape[0] != len(points):
+        raise LedgerError("a grid needs exactly one zero point and one row a point")
+    z = total - total[zero[0]]
+    xy = (x * y)[:, None]
+    k = (xy * z).sum(0) / (xy * xy).sum()
+    return 100 * numpy.abs(z - k * xy).max(0) / FULL_SCALE_UA
 
 
 def grid(corner, systematic=True):
@@ -608,9 +626,7 @@ def feedthrough_ledger(all_corners, figures):
     for corner in all_corners:
         v, flow = levels(corner, 0.0, 0.0)
         ratios = closure_ratios(corner, v, flow)
-        errors = []
-        for tag in "ab":
-            errors.append(feed_error(corner, v, tag) + (ratios[f"mc{tag}"] - 1) * flow[f"closure{tag}"] / 2)
+        errors = [iin_error(corner, v, flow, ratios, tag) for tag in "ab"]
         ledger.rows.append([corner.name, *errors, figures[corner.name]["offset"],
                             figures[corner.name]["nonlinearity"]])
     return judge(ledger, 4, FEEDTHROUGH_NONLINEARITY_MAX_PCT, largest=True)

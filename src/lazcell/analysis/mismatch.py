@@ -140,15 +140,9 @@ def fit(device, measured, ratios):
 
 def gm_over_id(table, corner, key, current):
     """gm/ID in 1/V of one unit at a current, from two points of its diode curve."""
-    kind, size = key.split("_", 1)
-    record = next(at(table, corner, (kind, float(w), float(l))) for w, l in [_size_of(size)])
+    record = at(table, corner, key)
     step = 0.05 * current
     return 2 * step / (record.vgs(current + step) - record.vgs(current - step)) / current
-
-
-def _size_of(text):
-    width, length = text.split("_")
-    return width[1:].replace("p", "."), length[1:].replace("p", ".")
 
 
 def calibrate(table, parts, corners_file="signoff/multiplier.limits.toml", build="build"):
@@ -156,7 +150,8 @@ def calibrate(table, parts, corners_file="signoff/multiplier.limits.toml", build
     corner = next((entry for entry in read_corners(corners_file) if entry["name"] == CALIBRATION_CORNER), None)
     if corner is None:
         raise MismatchError(f"{corners_file} has no corner {CALIBRATION_CORNER}")
-    runs = [deck(corner, number, unit_size) for number, unit_size in enumerate(calibrated_sizes(parts))]
+    sizes = calibrated_sizes(parts)
+    runs = [deck(corner, number, unit_size) for number, unit_size in enumerate(sizes)]
     digest = hashlib.sha256(json.dumps([run.text for run, _ in runs]).encode())
     root = Path(build) / "analysis"
     cache = root / "mismatch.json"
@@ -171,8 +166,8 @@ def calibrate(table, parts, corners_file="signoff/multiplier.limits.toml", build
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, run, root / "mismatch" / run.folder_name) for run, _ in runs]
     measured = {device: [] for device in DEVICES}
-    for (run, configs), future in zip(runs, futures):
-        measured[run.device.split("_")[0]] += spreads(future.result(), configs)
+    for (_, kind, _, _), (_, configs), future in zip(sizes, runs, futures):
+        measured[_device(kind)] += spreads(future.result(), configs)
     root.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps({"hash": digest.hexdigest(), "spreads": measured}, indent=1) + "\n")
     return {device: _calibration(device, measured[device], table) for device in DEVICES}

@@ -700,10 +700,9 @@ Target: every matched device whose error reaches a squarer's Iin or out, listed.
 | nwcx1 | mr | input path | 1 x 1/4 | 0.000 | 12.830 | 25.660 |
 | nwcy0 | mr | input path | 1 x 1/4 | 12.454 | 0.000 | 24.912 |
 | nwcx0 | mr | input path | 1 x 1/4 | 12.218 | 0.000 | 24.437 |
-| ndiy | ndy | input path | 1 x 1/1 | 44.487 | 44.487 | 8.871e-14 |
-| mr | its copies | core | 8 x 1/4 | 7.426e-14 | 7.426e-14 | 0.000 |
-| mrc | mr | core | 1 x 1/4 | 8.055e-14 | 8.055e-14 | 0.000 |
-| mrp | its copies | core | 1 x 3/2 | 7.523e-14 | 7.523e-14 | 0.000 |
+| mr | its copies | core | 8 x 1/4 | 0.000 | 0.000 | 0.000 |
+| mrc | mr | core | 1 x 1/4 | 0.000 | 0.000 | 0.000 |
+| mrp | its copies | core | 1 x 3/2 | 0.000 | 0.000 | 0.000 |
 | nwx | mr | input path | 2 x 1/4 | 17.987 | 17.987 | 0.000 |
 | nwix | mr | input path | 1 x 1/4 | 12.704 | 12.704 | 0.000 |
 | ndx | its copies | input path | 2 x 1/1 | 67.915 | 67.915 | 0.000 |
@@ -715,6 +714,7 @@ Target: every matched device whose error reaches a squarer's Iin or out, listed.
 | nwy | mr | input path | 2 x 1/4 | 17.302 | 17.302 | 0.000 |
 | nwiy | mr | input path | 1 x 1/4 | 13.129 | 13.129 | 0.000 |
 | ndy | its copies | input path | 2 x 1/1 | 62.859 | 62.859 | 0.000 |
+| ndiy | ndy | input path | 1 x 1/1 | 44.487 | 44.487 | 0.000 |
 | pfy | its copies | input path | 4 x 4/0.5 | 90.383 | 90.383 | 0.000 |
 | pfiy | pfy | input path | 2 x 4/0.5 | 57.543 | 57.543 | 0.000 |
 | mpny | its copies | input path | 1 x 4/0.5 | 42.780 | 42.780 | 0.000 |
