@@ -3,7 +3,7 @@ LAZCELL := PYTHONPATH=src $(PYTHON) -m lazcell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all build gds test pytest check-layout signoff pending sim layout-check analysis clean
+.PHONY: all build gds test pytest check-layout signoff pending sim layout-check analysis schematic clean
 
 
 # which configuration holds each bench
@@ -37,6 +37,14 @@ build/gds/%.gds: build/magic/%.tcl
 # writes the committed sizing table and report; it exits non-zero while a ledger misses its target
 analysis: .venv/ready
 	PYTHONPATH=src $(PYTHON) -m lazcell.analysis
+
+# the multiplier's schematic, its node sets and its testbenches are typed out from the sizing table
+# and committed; run this after make analysis
+schematic: .venv/ready
+	PYTHONPATH=src $(PYTHON) xschem/multiplier.py
+	$(MAKE) --no-print-directory build/xschem/multiplier.spice
+	PYTHONPATH=src $(PYTHON) xschem/nodeset.py
+	PYTHONPATH=src $(PYTHON) xschem/benches.py
 
 check-layout: build
 	$(LAZCELL) check-layout signoff/primitives.toml

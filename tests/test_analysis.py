@@ -66,7 +66,11 @@ def test_files_name_their_generator():
 
 def test_sizing_lists_every_device_and_trim():
     sizing = tomllib.loads(Path("design/multiplier/sizing.toml").read_text())
-    assert sorted(sizing["device"]) == sorted(part.name for part in design.DEVICES)
+    trims = [design.Trim(name, entry["bits"], entry["step"], entry["unit"], entry["full_ua"], entry["gate_um2"],
+                         entry["where"], tuple(entry["weights"]), tuple(entry["kinds"]), entry["signed"])
+             for name, entry in sizing["trim"].items()]
+    drawn = list(design.DEVICES) + design.trim_devices(trims)
+    assert sorted(sizing["device"]) == sorted(part.name for part in drawn)
     for entry in sizing["device"].values():
         assert {"kind", "w", "l", "fingers", "units", "drain", "gate", "source"} <= set(entry)
     assert sorted(sizing["trim"]) == ["trim_a", "trim_b", "trim_bal", "trim_out"]
@@ -170,7 +174,8 @@ def test_supply_picks_the_worst_grid_point():
     supply = ledgers.supply_ledger(trims)
     worst = max(sum(design.supply_branches(ix, iy, trims).values()) for ix in design.GRID for iy in design.GRID)
     assert supply.worst == worst
-    assert supply.worst == pytest.approx(ledgers.supply_ledger(()).worst + 2.5)
+    # the trim's full current and the DACs' gate lines, one reference unit and a sixteenth
+    assert supply.worst == pytest.approx(ledgers.supply_ledger(()).worst + 2.5 + design.UNIT * 17 / 16)
 
 
 def test_edge_of_conduction():
@@ -400,7 +405,8 @@ def delay_by_hand(table, results, calibrations, trims):
 def supply_by_hand(table, results, calibrations, trims):
     # at Ix = Iy = -5 uA: the bench's IB, ten reference-side units, four follower feeds and four shifts at
     # 2.5 uA, four feeds of 3.75 uA, the closures and their output copies, both input stages at full
-    # push, and the trims
+    # push, and the trims: their full currents, the gate lines (one unit and a sixteenth), and twice the
+    # magnitude for the flip mirror and the unit or output current that the full current leaves out
     pull, push = design.class_ab(-5.0)
     inputs = design.squarer_inputs(-5.0, -5.0)
     closures = {tag: inputs[tag] ** 2 / (4 * IB_LOOP) + STANDING for tag in "ab"}
@@ -408,6 +414,8 @@ def supply_by_hand(table, results, calibrations, trims):
     total += 2 * closures["a"] + 2 * closures["b"] + RESTORE * closures["a"] + closures["b"]
     total += 2 * (UNIT + (push + 2.5) * 2.5 + pull / 2 * 3)
     total += sum(trim.full_ua for trim in trims)
+    full = {trim.name: trim.full_ua for trim in trims}
+    total += UNIT * 17 / 16 + 2 * full["trim_a"] + 2 * full["trim_b"] + 2 * full["trim_bal"] / 3
     figure = sum(design.supply_branches(-5.0, -5.0, trims).values())
     return figure, total, 0.01
 

@@ -2,35 +2,47 @@ import argparse
 import math
 import os
 import sys
+from collections import Counter
+from itertools import product
 from pathlib import Path
+
+import numpy
 
 
 class MeasureError(RuntimeError):
     pass
 
 
-def read_wrdata(path, vectors):
-    """Values of an operating point written by ngspice's wrdata, one per vector."""
+def read_rows(path, vectors):
+    """Values of every point written by ngspice's wrdata, one row a point and one column a vector."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != 1:
-        raise MeasureError(f"{path}: expected one operating-point row, found {len(rows)}")
-    try:
-        numbers = [float(word) for word in rows[0]]
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed value in {rows[0]}") from error
+    rows = []
+    for words in (line.split() for line in text.splitlines() if line.strip()):
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path}: unparsed value in {words}") from error
 
-    # wrdata writes a scale column before every vector
-    if len(numbers) != 2 * vectors:
-        raise MeasureError(f"{path}: expected {vectors} vectors, found {len(numbers) / 2:g}")
-    values = numbers[1::2]
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: value that is not finite in {values}")
-    return values
+        # wrdata writes a scale column before every vector
+        if len(numbers) != 2 * vectors:
+            raise MeasureError(f"{path}: expected {vectors} vectors, found {len(numbers) / 2:g}")
+        values = numbers[1::2]
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}: value that is not finite in {values}")
+        rows.append(values)
+    return rows
+
+
+def read_wrdata(path, vectors):
+    """Values of an operating point written by ngspice's wrdata, one per vector."""
+    rows = read_rows(path, vectors)
+    if len(rows) != 1:
+        raise MeasureError(f"{Path(path)}: expected one operating-point row, found {len(rows)}")
+    return rows[0]
 
 
 def ratio_error_pct(input_current, output_current, ratio):
@@ -104,6 +116,109 @@ def fvf(args):
           + ", ".join(f"{name} {1e6 * value:.4g}" for name, value in conductances.items()))
 
 
+STEP = 1e-6
+GRID = set(product(range(-5, 6), repeat=2))
+MATCH = 1e-9
+DRIVE = 5e-6
+FULL_SCALE = 2.5e-6
+QUADRANTS = ((1, 1), (-1, 1), (-1, -1), (1, -1))
+
+
+def read_grid(path):
+    """Ix, Iy, Iout, the current drawn from vdd and IB of every point of the dc grid, in amperes.
+
+    The file is wrdata's i(vix) i(viy) i(vout) i(vdd) i(vib) after the nested sweep, and must hold
+    every point of the 1 uA grid from -5 to 5 uA exactly once, in any order.
+    """
+    rows = read_rows(path, 5)
+    points = []
+    for row in rows:
+        point = (round(row[0] / STEP), round(row[1] / STEP))
+        near = all(abs(value - step * STEP) <= MATCH for value, step in zip(row, point))
+        if not near or point not in GRID:
+            raise MeasureError(f"{path}: Ix, Iy = {1e6 * row[0]:g}, {1e6 * row[1]:g} uA is not a point of the grid")
+        points.append(point)
+
+    counts = Counter(points)
+    for point, count in sorted(counts.items()):
+        if count > 1:
+            raise MeasureError(f"{path}: Ix, Iy = {point[0]}, {point[1]} uA appears {count} times")
+    missing = sorted(GRID - counts.keys())
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} of the {len(GRID)} grid points missing, "
+                           f"the first at Ix, Iy = {missing[0][0]}, {missing[0][1]} uA")
+
+    ix, iy, iout, vdd, ib = numpy.array(rows).T
+    if (ib <= 0).any():
+        raise MeasureError(f"{path}: IB is not positive at every point, least {1e6 * ib.min():g} uA")
+    return ix, iy, iout, -vdd, ib
+
+
+def slope(x, y):
+    """Least-squares slope of y against x through the origin."""
+    return float((x @ y) / (x @ x))
+
+
+def from_zero(ix, iy, iout):
+    """Iout less its value at Ix = Iy = 0."""
+    [zero] = numpy.flatnonzero((numpy.abs(ix) <= MATCH) & (numpy.abs(iy) <= MATCH))
+    return iout - iout[zero]
+
+
+def product_slope(ix, iy, iout):
+    """K of Iout - Iout(0, 0) = K Ix Iy over the whole grid, in 1/A."""
+    return slope(ix * iy, from_zero(ix, iy, iout))
+
+
+def nonlinearity_pct(ix, iy, iout):
+    """Largest residual of the fit K Ix Iy to Iout - Iout(0, 0), as a share of full scale (%)."""
+    residual = from_zero(ix, iy, iout) - product_slope(ix, iy, iout) * ix * iy
+    return float(100 * numpy.abs(residual).max() / FULL_SCALE)
+
+
+def quadrant_gains(ix, iy, iout, ib):
+    """K IB fitted in each quadrant, in the order (+, +), (-, +), (-, -), (+, -) of (Ix, Iy)."""
+    change = from_zero(ix, iy, iout)
+    gains = []
+    for x_sign, y_sign in QUADRANTS:
+        inside = (x_sign * ix > MATCH) & (y_sign * iy > MATCH)
+        gains.append(slope((ix * iy)[inside], change[inside]) * float(numpy.mean(ib)))
+    return gains
+
+
+def feedthrough_pct(drive, other, iout):
+    """Iout's swing over the drive range with the other input at zero, as a signed share of full scale (%).
+
+    The slope is fitted with an intercept, so the offset at zero inputs does not enter.
+    """
+    axis = numpy.abs(other) <= MATCH
+    centred = drive[axis] - drive[axis].mean()
+    return 100 * slope(centred, iout[axis]) * DRIVE / FULL_SCALE
+
+
+def dc(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    ix, iy, iout, supply, ib = read_grid(folder / args.data)
+    untrimmed = read_grid(folder / args.untrimmed_data)
+    gains = quadrant_gains(ix, iy, iout, ib)
+
+    print("quadrant gains (++, -+, --, +-): " + ", ".join(f"{gain:.4f}" for gain in gains))
+    print(f"nonlinearity_pct = {nonlinearity_pct(ix, iy, iout):.6g}")
+    for gain in gains:
+        print(f"gain = {gain:.6g}")
+    print(f"supply_ua = {1e6 * supply.max():.6g}")
+    print(f"x_feedthrough_pct = {feedthrough_pct(ix, iy, iout):.6g}")
+    print(f"y_feedthrough_pct = {feedthrough_pct(iy, ix, iout):.6g}")
+    print(f"nonlinearity_untrimmed_pct = {nonlinearity_pct(*untrimmed[:3]):.6g}")
+
+
+def offset(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    trimmed, untrimmed = read_wrdata(folder / args.data, 2)
+    print(f"offset_ua = {1e6 * trimmed:.6g}")
+    print(f"offset_untrimmed_ua = {1e6 * untrimmed:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lazcell.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -119,6 +234,13 @@ def main(argv=None):
     follower.add_argument("--data", default="fvf.dat", help="run with 1 A ac into x1")
     follower.add_argument("--drain-data", default="fvf_d1.dat", help="run with 1 A ac into d1")
     follower.set_defaults(run=fvf)
+    grid = commands.add_parser("dc", help="nonlinearity, quadrant gains, supply and feedthrough over the dc grid")
+    grid.add_argument("--data", default="dc.dat")
+    grid.add_argument("--untrimmed-data", default="dc_untrimmed.dat", help="the same grid before trim")
+    grid.set_defaults(run=dc)
+    zero = commands.add_parser("offset", help="Iout at zero inputs, trimmed and untrimmed")
+    zero.add_argument("--data", default="offset.dat")
+    zero.set_defaults(run=offset)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -29,6 +29,25 @@ def round_up(value, step=10):
     return step * math.ceil(value / step)
 
 
+def _geometry(name, ports):
+    """Rows on the left, half width and half height of a symbol, and the x of its pins' ends."""
+    rows = math.ceil(len(ports) / 2)
+    left, right = ports[:rows], ports[rows:]
+    label_width = max(text_width(port, LABEL_SIZE) for port in left)
+    label_width += max((text_width(port, LABEL_SIZE) for port in right), default=0)
+    half_width = max(MIN_HALF_WIDTH, round_up((label_width + LABEL_GAP) / 2),
+                     round_up(text_width(name, TITLE_SIZE) / 2))
+    return rows, half_width, PITCH * rows / 2 + 10, half_width + STUB
+
+
+def pin_positions(name, ports):
+    """(x, y) of the end of each pin, in port order, as symbol_text draws them."""
+    ports = list(ports)
+    rows, _, _, pin_x = _geometry(name, ports)
+    return [(-pin_x if index < rows else pin_x, PITCH * (index % rows) - PITCH * (rows - 1) / 2)
+            for index in range(len(ports))]
+
+
 def symbol_text(name, ports):
     ports = list(ports)
     for word in [name, *ports]:
@@ -40,14 +59,7 @@ def symbol_text(name, ports):
         raise ValueError(f"{name}: a port is listed twice")
 
     # first half down the left edge, the rest down the right
-    rows = math.ceil(len(ports) / 2)
-    left, right = ports[:rows], ports[rows:]
-    label_width = max(text_width(port, LABEL_SIZE) for port in left)
-    label_width += max((text_width(port, LABEL_SIZE) for port in right), default=0)
-    half_width = max(MIN_HALF_WIDTH, round_up((label_width + LABEL_GAP) / 2),
-                     round_up(text_width(name, TITLE_SIZE) / 2))
-    half_height = PITCH * rows / 2 + 10
-    pin_x = half_width + STUB
+    rows, half_width, half_height, pin_x = _geometry(name, ports)
 
     # spice_sym_def stands in for the subcircuit body, so a netlist never holds an empty .subckt
     lines = [

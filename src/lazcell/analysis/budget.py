@@ -434,15 +434,15 @@ DAC_SEED = 20261226
 RANGE_SIGMAS = 4.0
 OFFSET_TARGET_UA = 0.32
 BUDGET_PCT = 1.6
-COARSE = 16
+COARSE = design.COARSE_STEPS
 NAMES = {"a": "trim_a", "b": "trim_b", "balance": "trim_bal", "out": "trim_out"}
 QUANTITIES = {"a": "uA of squarer a's Iin", "b": "uA of squarer b's Iin",
               "balance": "uA of squarer b's loop bias", "out": "uA of Iout"}
 # a step of 5 nA of Iin is 0.1 % of nonlinearity, a balance step of 5 nA is 0.1 % of squarer b's gain
 STEPS = {"a": 0.005, "b": 0.005, "balance": 0.005, "out": 0.02}
-# the balance and offset trims add or remove current, so a sign bit saves half their supply; the input trims
-# must steer, so that the current into a squarer stays
-SIGNED = ("balance", "out")
+# every trim adds or removes current with a sign bit, so none carries a fixed half; the input trims add
+# to h and take the same from d3 (or the reverse), so the current into a squarer stays
+SIGNED = ("a", "b", "balance", "out")
 # DAC current for each uA of the quantity: the balance current goes to the loop bias and to both feeds
 CURRENT_PER_STEP = {"a": 1.0, "b": 1.0, "balance": 3.0, "out": 1.0}
 
@@ -619,8 +619,9 @@ class Study:
         return result
 
     def dac_sigma(self, name):
-        """Sigma (uA) of a DAC's error on the closure current at full code: a steering DAC's total against its
-        fixed sinks, halved, and for the balance trim the bias output against the mean of the feed outputs."""
+        """Sigma (uA) of a DAC's error on the closure current at full code: an input trim's added output
+        against the output it takes, halved, and for the balance trim the bias output against the mean of
+        the feed outputs, each output taken as matched to the others as the DAC's units are."""
         variance = sum(sigma ** 2 for sigma in self.dacs[name].bit_sigmas())
         if name == "balance":
             return math.sqrt(variance * (1 + 0.25 + 0.25))
@@ -771,8 +772,8 @@ def dead_zone_ledger(study):
             random, dacs = found[tag]
             ledger.rows.append([corner.name, tag, STANDING, systematic, random, dacs,
                                 STANDING + systematic + random - dacs])
-    ledger.notes.append(f"{SIGMA_SAMPLES} samples with their codes from 27 C; a steering DAC's units and its fixed "
-                        "sinks are taken as equal in total area")
+    ledger.notes.append(f"{SIGMA_SAMPLES} samples with their codes from 27 C; each DAC's outputs are taken as "
+                        "matched to each other as its units are")
     return judge(ledger, 6, 0.0, inclusive=False, where=(0, 1))
 
 

@@ -72,8 +72,9 @@ SIZES = {
     "bias_vck": ("pfet", 0.42, 6.0),
     "dac": ("pfet", 0.42, 2.0),             # trim DAC unit, one step, in weak inversion
     "dac_coarse": ("pfet", 0.42, 2.0),      # the same unit at sixteen steps, on its own gate line
-    "dac_sink": ("nfet", 0.42, 1.0),        # unit of the DC sinks that remove a DAC's fixed half
-    "dac_switch": ("pfet", 0.42, 0.15),
+    "dac_sink": ("nfet", 0.42, 1.0),        # unit of the flip mirrors as the mismatch ledger takes them
+    "dac_switch": ("pfet", 0.42, 0.15),    # bit and sign switches, and the pull-up of each bit's inverter
+    "dac_logic": ("nfet", 0.42, 0.15),     # pull-down of each bit's inverter
 }
 
 
@@ -263,6 +264,7 @@ def all_parts():
 
 
 # trims, sized by the mismatch ledger
+COARSE_STEPS = 16
 @dataclass(frozen=True)
 class Trim:
     name: str
@@ -278,11 +280,103 @@ class Trim:
 
 
 TRIM_WHERE = {
-    "trim_a": "steers each bit between ha and d3a; the fixed half is a DC sink",
-    "trim_b": "steers each bit between hb and d3b; the fixed half is a DC sink",
+    "trim_a": "adds to ha and takes the same from d3a, or with its sign bit the reverse",
+    "trim_b": "adds to hb and takes the same from d3b, or with its sign bit the reverse",
     "trim_bal": "adds to b's loop bias and to both its feeds, or with its sign bit takes from them",
     "trim_out": "sources into out, or with its sign bit sinks from it",
 }
+
+
+# the drawn trim DACs, every unit its own instance
+
+TRIM_PREFIX = {"trim_a": "ta", "trim_b": "tb", "trim_bal": "tbal", "trim_out": "tout"}
+TRIM_LINES = {"fine": ("dac", "ntf"), "coarse": ("dac_coarse", "ntc")}
+# outputs of the mirrored trims, as (tag, node, units, sense): the added current goes with sense +1 and the
+# taken current with sense -1 while the sign is clear, and the reverse while it is set
+TRIM_OUTPUTS = {
+    "trim_a": (("h", "ha", 2, 1), ("d", "d3a", 2, -1)),
+    "trim_b": (("h", "hb", 2, 1), ("d", "d3b", 2, -1)),
+    # half the current to each follower feed, all of it to each of h and d3
+    "trim_bal": (("1", "d1b", 1, 1), ("2", "d2b", 1, 1), ("h", "hb", 2, 1), ("d3", "d3b", 2, 1)),
+}
+
+
+def trim_reference(sizes=None):
+    """Gate lines of the DAC units: a coarse unit carries UNIT/16 and a fine unit UNIT/256."""
+    sized = partial(unit, sizes or SIZES)
+    return [
+        sized("tr", "reference", 1, "trim", "ntc", "ib", VSS, "one unit of IB into the coarse line"),
+        sized("trc", "dac_coarse", COARSE_STEPS, "trim", "ntc", "ntc", VDD, "coarse line diode"),
+        sized("trf", "dac_coarse", 1, "trim", "ntfn", "ntc", VDD, "one coarse unit into the fine line's mirror"),
+        sized("trn", "reference", 1, "trim", "ntfn", "ntfn", VSS, "mirror diode of the fine line's current"),
+        sized("trs", "reference", 1, "trim", "ntf", "ntfn", VSS, "sinks one coarse unit from the fine line"),
+        sized("trd", "dac", COARSE_STEPS, "trim", "ntf", "ntf", VDD, "fine line diode"),
+    ]
+
+
+def trim_bits(trim, prefix, sizes):
+    """A unit device, an inverter and its switch for every magnitude bit; the inverter's output is low when set."""
+    sized = partial(unit, sizes)
+    devices = []
+    for bit, (weight, kind) in enumerate(zip(trim.weights, trim.kinds)):
+        size, line = TRIM_LINES[kind]
+        units = weight if kind == "fine" else weight // COARSE_STEPS
+        tap, pin, inverted = f"n{prefix}{bit}", f"{trim.name}{bit}", f"n{prefix}{bit}i"
+        devices += [
+            sized(f"{prefix}{bit}", size, units, "trim", tap, line, VDD, f"bit {bit}, {weight} steps"),
+            sized(f"{prefix}p{bit}", "dac_switch", 1, "trim", inverted, pin, VDD, "inverter of the bit"),
+            sized(f"{prefix}n{bit}", "dac_logic", 1, "trim", inverted, pin, VSS, "inverter of the bit"),
+            sized(f"{prefix}s{bit}", "dac_switch", 1, "trim", f"n{prefix}m", inverted, tap,
+                  "to the magnitude node when set"),
+        ]
+    return devices
+
+
+def trim_devices(trims, sizes=None):
+    """Every device of the four trim DACs and their gate lines, from the trims that the mismatch ledger sizes.
+
+    Each DAC sums its set bits at a magnitude node, and a sign switch sends the sum into one of two nfet
+    diodes. trim_out sources the sum into out directly, or sinks it through the second diode; the others
+    copy each diode's current into their outputs, a pfet mirror adding and an nfet copy taking.
+    """
+    sizes = sizes or SIZES
+    sized = partial(unit, sizes)
+    devices = trim_reference(sizes)
+    for trim in trims:
+        prefix = TRIM_PREFIX[trim.name]
+        devices += trim_bits(trim, prefix, sizes)
+        sign = f"{trim.name}{trim.bits - 1}"
+        magnitude, inverted = f"n{prefix}m", f"n{prefix}si"
+        clear, set_ = (f"n{prefix}pd", f"n{prefix}nd") if trim.name != "trim_out" else ("out", f"n{prefix}nd")
+        devices += [
+            sized(f"{prefix}pq", "dac_switch", 1, "trim", inverted, sign, VDD, "inverter of the sign bit"),
+            sized(f"{prefix}nq", "dac_logic", 1, "trim", inverted, sign, VSS, "inverter of the sign bit"),
+            sized(f"{prefix}sp", "dac_switch", 1, "trim", clear, sign, magnitude, "magnitude out while the sign is clear"),
+            sized(f"{prefix}sn", "dac_switch", 1, "trim", set_, inverted, magnitude, "magnitude into the flip while set"),
+        ]
+        if trim.name == "trim_out":
+            devices += [
+                sized(f"{prefix}fd", "reference", 2, "trim", set_, set_, VSS, "flip diode"),
+                sized(f"{prefix}fc", "reference", 2, "trim", "out", set_, VSS, "flip copy, sinks from out"),
+            ]
+            continue
+        for state, diode in (("p", clear), ("n", set_)):
+            devices += [
+                sized(f"{prefix}{state}d", "reference", 2, "trim", diode, diode, VSS, "diode of the magnitude"),
+                sized(f"{prefix}{state}x", "reference", 2, "trim", f"n{prefix}{state}p", diode, VSS,
+                      "its copy into the pfet diode"),
+                sized(f"{prefix}{state}p", "source", 2, "trim", f"n{prefix}{state}p", f"n{prefix}{state}p", VDD,
+                      "pfet diode of the magnitude"),
+            ]
+            for tag, target, units, sense in TRIM_OUTPUTS[trim.name]:
+                adds = sense > 0 if state == "p" else sense < 0
+                if adds:
+                    devices.append(sized(f"{prefix}{state}o{tag}", "source", units, "trim", target,
+                                         f"n{prefix}{state}p", VDD, f"adds to {target}"))
+                else:
+                    devices.append(sized(f"{prefix}{state}r{tag}", "reference", units, "trim", target, diode, VSS,
+                                         f"takes from {target}"))
+    return devices
 
 
 # ideal currents
@@ -341,4 +435,19 @@ def supply_branches(ix, iy, trims=()):
         branches[f"mpc{pin}"] = 2 * pull / 2
     for trim in trims:
         branches[trim.name] = trim.full_ua
+    if trims:
+        branches.update(trim_overhead(trims))
+    return branches
+
+
+def trim_overhead(trims):
+    """Currents drawn from vdd by the drawn DACs beyond the full current that the ledger counts: the gate
+    lines, and for a mirrored trim the pfet diode that carries its magnitude and whichever of the units and
+    the added outputs the full current leaves out (the ledger counts the units for the input trims and the
+    outputs for the balance trim, each once its magnitude)."""
+    branches = {"tr": UNIT, "trf": UNIT / COARSE_STEPS}
+    for trim in trims:
+        if trim.name in TRIM_OUTPUTS:
+            ratio = sum(units for _, _, units, sense in TRIM_OUTPUTS[trim.name] if sense > 0) / 2
+            branches[f"{TRIM_PREFIX[trim.name]}p"] = 2 * trim.full_ua / ratio
     return branches

@@ -25,7 +25,7 @@ def table(columns, rows):
 
 def sizing_toml(trims, devices=None):
     lines = [f"# written by {GENERATOR}; make analysis rewrites it, so edit the analysis instead", ""]
-    for part in devices or design.DEVICES:
+    for part in list(devices or design.DEVICES) + design.trim_devices(trims):
         lines += [
             f"[device.{part.name}]",
             f'kind = "{part.kind}"',
@@ -40,7 +40,7 @@ def sizing_toml(trims, devices=None):
             f'where = "{part.where}"',
             "",
         ]
-    for size in ("dac", "dac_coarse", "dac_sink", "dac_switch"):
+    for size in ("dac", "dac_coarse", "dac_sink", "dac_switch", "dac_logic"):
         kind, w, l = design.SIZES[size]
         lines += [f"[unit.{size}]", f'kind = "{kind}"', f"w = {w:g}", f"l = {l:g}", ""]
     for trim in trims:
@@ -146,16 +146,16 @@ TOPOLOGY = [
     "of each squarer, so that every node gets a source and a sink and no standing current. Every copy is "
     "cascoded to its reference's drain voltage, and the FVF bias that each pfet copy carries is removed "
     "by one reference unit.",
-    "The four trims are current-steering DACs of one pfet unit in weak inversion, sized by the mismatch "
-    "ledger. A fine unit carries one step and a coarse unit, the same device on its own gate line, sixteen "
-    "steps. The search measures every bit's weight at 27 C, so the bits need not be binary, only free of "
-    "gaps: each bit is the largest whole number of units that stays within one step of the sum of the bits "
-    "below it at three sigma of their mismatch, which makes the radix fall below two where the units match "
-    "poorly. trim_a and trim_b steer each bit between h and d3 of their squarer, trim_bal adds its current "
-    "to squarer b's loop bias and to both its feeds, so that the gain moves and the standing output stays, "
-    "and trim_out sources into out. trim_a and trim_b work about a fixed half that a DC sink removes, and "
-    "trim_bal and trim_out carry a sign bit that turns their magnitude through an nfet mirror, so that they "
-    "draw from vdd only the magnitude.",
+    "The four trims are DACs of one pfet unit in weak inversion, sized by the mismatch ledger. A fine "
+    "unit carries one step and a coarse unit, the same device on its own gate line, sixteen steps. The "
+    "search measures every bit's weight at 27 C, so the bits need not be binary, only free of gaps: each "
+    "bit is the largest whole number of units that stays within one step of the sum of the bits below it "
+    "at three sigma of their mismatch, which makes the radix fall below two where the units match poorly. "
+    "Every trim sums its set bits at one node and carries a sign bit that sends the sum into one of two "
+    "nfet diodes. trim_a and trim_b copy that current into h of their squarer and take the same from d3, "
+    "or the reverse with the sign set, so that the current into the squarer stays; trim_bal copies it into "
+    "squarer b's loop bias and both its feeds, so that the gain moves and the standing output stays, or "
+    "takes it from them; and trim_out sources it into out or sinks it through the second diode.",
 ]
 
 

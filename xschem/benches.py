@@ -1,0 +1,116 @@
+"""Types out the multiplier's testbenches, xschem/tb_dc.sch and xschem/tb_offset.sch.
+
+Run from the project's root after xschem/multiplier.py: PYTHONPATH=src python3 xschem/benches.py
+The trim drivers and the control block of each bench hold the trim search of lazcell.search, and its
+node sets come from xschem/multiplier.nodeset.
+"""
+import sys
+import tomllib
+from pathlib import Path
+
+from lazcell import search
+from lazcell.symbol import pin_positions
+
+SIZING = Path("design/multiplier/sizing.toml")
+NODESETS = Path("xschem/multiplier.nodeset")
+HEADER = "v {xschem version=3.4.7 file_version=1.2}"
+GRID = "iix -5u 5u 1u iiy -5u 5u 1u"
+VECTORS = "i(vix) i(viy) i(vout) i(vdd) i(vib)"
+
+
+def escape(text):
+    return text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
+
+
+class Sheet:
+    def __init__(self, title):
+        self.lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}",
+                      f"T {{{title}}} -400 -400 0 0 0.4 0.4 {{}}",
+                      "T {written by xschem/benches.py; edit it and lazcell.search, not this file} "
+                      "-400 -360 0 0 0.3 0.3 {}"]
+        self.labels = 0
+
+    def label(self, x, y, net, flip=0):
+        self.lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {flip} {{name=l{self.labels} lab={net}}}")
+        self.labels += 1
+
+    def two_pin(self, symbol, x, y, attributes, top, bottom):
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+
+    def code(self, x, y, name, text):
+        self.lines.append(f'C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value="{escape(text)}"}}')
+
+
+def bench(title, sizing, nodesets, control):
+    trimmed = search.trims(sizing)
+    ports = ["vdd", "vss", "ix", "iy", "ib", "out", *[pin for trim in trimmed for pin in trim.pins]]
+    sheet = Sheet(title)
+
+    # supply, bias and the sink at vdd/2
+    sheet.two_pin("vsource.sym", -300, 0, 'name=Vdd value="\\{vdd\\}" savecurrent=false', "vdd", "0")
+    sheet.two_pin("ammeter.sym", -200, 0, "name=Vib savecurrent=false", "vdd", "ibs")
+    sheet.two_pin("isource.sym", -200, 100, "name=Iib value=10u", "ibs", "ib")
+    sheet.two_pin("ammeter.sym", -100, 0, "name=Vout savecurrent=false", "out", "sink")
+    sheet.two_pin("vsource.sym", -100, 100, 'name=Vsink value="\\{vdd/2\\}" savecurrent=false', "sink", "0")
+
+    # input currents into the pins, each through an ammeter
+    for offset, pin in ((0, "ix"), (100, "iy")):
+        sheet.two_pin("isource.sym", offset, 0, f"name=I{pin} value=0", "0", f"{pin}s")
+        sheet.two_pin("ammeter.sym", offset, 100, f"name=Vi{pin[1]} savecurrent=false", f"{pin}s", pin)
+
+    # the multiplier
+    x0, y0 = 1200, 0
+    sheet.lines.append(f"C {{multiplier.sym}} {x0} {y0} 0 0 {{name=xdut}}")
+    for (x, y), port in zip(pin_positions("multiplier", ports), ports):
+        sheet.label(x0 + x, y0 + y, "0" if port == "vss" else port, flip=1 if x > 0 else 0)
+
+    sheet.code(-400, 300, "drivers", "\n".join(search.drivers(trimmed)))
+    sheet.code(-400, 600, "nodesets", nodesets)
+    sheet.code(400, 600, "commands", "\n".join(control))
+    return "\n".join(sheet.lines) + "\n"
+
+
+def opening():
+    """The first lines: temperature sense, then the supply and the corner's temperature from a first run."""
+    return ["Btemp ntemp 0 V=temper", ".control", "setplot const"]
+
+
+def after_first_run():
+    return ["set last = $curplot", "setplot const", "let temp_measure_c = mean({$last}.v(ntemp))"]
+
+
+def trim_then_measure(trimmed):
+    control = search.Search(trimmed)
+    return ([f"option temp={search.SEARCH_TEMP}", *control.lines, *search.report(trimmed),
+             f"let temp_trim_c = {search.SEARCH_TEMP}", "print temp_trim_c temp_measure_c",
+             f'echo "trim search: {len(control.stages)} sweeps, {control.points} points, {control.measured} measured"',
+             "option temp=$&temp_measure_c"])
+
+
+def dc_control(trimmed):
+    return [*opening(), f"dc {GRID}", f"wrdata dc_untrimmed.dat {VECTORS}", *after_first_run(), "destroy $last",
+            *trim_then_measure(trimmed), f"dc {GRID}", f"wrdata dc.dat {VECTORS}", ".endc"]
+
+
+def offset_control(trimmed):
+    return [*opening(), "op", *after_first_run(), "let untrimmed = {$last}.i(vout)", "destroy $last",
+            *trim_then_measure(trimmed), "alter iix dc = 0", "alter iiy dc = 0", "op",
+            "set last = $curplot", "setplot const", "let trimmed = {$last}.i(vout)",
+            "wrdata offset.dat trimmed untrimmed", ".endc"]
+
+
+def main():
+    sizing = tomllib.loads(SIZING.read_text())
+    trimmed = search.trims(sizing)
+    nodesets = NODESETS.read_text().strip() if NODESETS.exists() else "* no node sets yet"
+    Path("xschem/tb_dc.sch").write_text(bench(
+        "multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", sizing, nodesets, dc_control(trimmed)))
+    Path("xschem/tb_offset.sch").write_text(bench(
+        "multiplier offset bench: Iout at zero inputs, trims found at 27 C", sizing, nodesets, offset_control(trimmed)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,11 +51,22 @@ The instances are listed in `design/primitives.toml`. The cells from `quad_loop`
 
 The primitives are extracted with wire resistance, so the drop along a mirror's source rail shows in its ratio.
 
+## Multiplier schematic and benches
+
+`xschem/multiplier.sch` holds the whole multiplier at the sizes of the sizing table, every unit its own instance named as the layout names it (`m3a_0`), with the ports vdd, vss, ix, iy, ib, out and the trim bits `trim_a0` to `trim_out10`. It and its symbol are typed out by `xschem/multiplier.py`. `make schematic` runs that script, netlists the block, writes the benches' node sets (`xschem/nodeset.py`) and types out the benches (`xschem/benches.py`); run it after `make analysis`.
+
+| bench | configuration | conditions | figures |
+|---|---|---|---|
+| `dc` | `signoff/multiplier.toml` | IB 10 uA from a source on vdd, out held at vdd/2 through a 0 V ammeter, Ix and Iy from -5 to 5 uA in 1 uA steps | `nonlinearity_pct`, `gain` once per quadrant, `supply_ua`, `x_feedthrough_pct`, `y_feedthrough_pct`, `nonlinearity_untrimmed_pct` |
+| `offset` | none yet (see `signoff/pending`) | the same bias, Ix = Iy = 0 | `offset_ua`, `offset_untrimmed_ua` |
+
+Each bench first measures the untrimmed block at the corner's temperature, then finds the trim codes at 27 °C with the trim search of `lazcell.search`, prints the codes, their range flags and both temperatures, and measures again at the corner's temperature. `lazcell.measure dc` and `lazcell.measure offset` are the post scripts. The search takes its operating points as a few dc sweeps of one schedule source that drives the trim pins and the inputs, so that each point starts from the one before.
+
 ## Hand analysis
 
 `make analysis` runs `lazcell.analysis`. It derives the squarer law with sympy, measures every unit device of the block at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run. The report also holds the attempts that were run against the missed ledgers, each with every ledger's worst figure.
 
-The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone, delay and supply ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, loop and gate-area ledgers. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
+The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone and delay ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, loop, supply and gate-area ledgers. The supply ledger counts the drawn DACs' gate lines and flip mirrors as well. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
 
 ## Layout checks
 
@@ -65,10 +76,10 @@ The squarers run at half scale with a class-AB input stage. The mismatch ledgers
 
 | path | contents |
 |---|---|
-| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks`, `measure`, `symbol`, `analysis` |
+| `src/lazcell/` | the library: `geometry`, `magic`, `footprint`, `cell`, `primitives`, `checks`, `measure`, `search`, `symbol`, `analysis` |
 | `design/` | the primitive instances to build, and the multiplier's sizing table |
 | `signoff/` | the sign-off configurations, the copies of the locked limits, and `pending` |
 | `tests/` | pytest tests, with `fixtures/` (files written by tools) and `faults/` (planted faults) |
-| `xschem/` | testbenches and the xschem start-up file that finds the generated symbols |
-| `doc/` | the design review table and the hand-analysis report |
+| `xschem/` | the multiplier schematic and its generators, testbenches, and the xschem start-up file that finds the generated symbols |
+| `doc/` | the design review table, the hand-analysis report and the multiplier's results |
 | `build/` | everything built, never committed |

@@ -185,7 +185,7 @@ Each squarer closes its loop through a pfet diode md at d3, which takes IO plus 
 
 Each input pin is held by an nfet translinear pair. The pull half is a cascoded diode at the pin and the push half an nfet from the folding node q, whose gate sits one replica stack above ground, so both halves carry 2.5 uA at zero input. The push half is folded through a pfet FVF at q. Half copies of the two halves and of their inversions inject +Iin/2 into h and -Iin/2 into d3 of each squarer, so that every node gets a source and a sink and no standing current. Every copy is cascoded to its reference's drain voltage, and the FVF bias that each pfet copy carries is removed by one reference unit.
 
-The four trims are current-steering DACs of one pfet unit in weak inversion, sized by the mismatch ledger. A fine unit carries one step and a coarse unit, the same device on its own gate line, sixteen steps. The search measures every bit's weight at 27 C, so the bits need not be binary, only free of gaps: each bit is the largest whole number of units that stays within one step of the sum of the bits below it at three sigma of their mismatch, which makes the radix fall below two where the units match poorly. trim_a and trim_b steer each bit between h and d3 of their squarer, trim_bal adds its current to squarer b's loop bias and to both its feeds, so that the gain moves and the standing output stays, and trim_out sources into out. trim_a and trim_b work about a fixed half that a DC sink removes, and trim_bal and trim_out carry a sign bit that turns their magnitude through an nfet mirror, so that they draw from vdd only the magnitude.
+The four trims are DACs of one pfet unit in weak inversion, sized by the mismatch ledger. A fine unit carries one step and a coarse unit, the same device on its own gate line, sixteen steps. The search measures every bit's weight at 27 C, so the bits need not be binary, only free of gaps: each bit is the largest whole number of units that stays within one step of the sum of the bits below it at three sigma of their mismatch, which makes the radix fall below two where the units match poorly. Every trim sums its set bits at one node and carries a sign bit that sends the sum into one of two nfet diodes. trim_a and trim_b copy that current into h of their squarer and take the same from d3, or the reverse with the sign set, so that the current into the squarer stays; trim_bal copies it into squarer b's loop bias and both its feeds, so that the gain moves and the standing output stays, or takes it from them; and trim_out sources it into out or sinks it through the second diode.
 
 | device | type | W (um) | L (um) | units | role | drain | gate | source | where |
 |---|---|---|---|---|---|---|---|---|---|
@@ -350,8 +350,8 @@ The trims, sized by the mismatch ledger:
 
 | trim | bits | step | unit | bit weights (steps) | full current (uA) | gate area (um2) | where |
 |---|---|---|---|---|---|---|---|
-| trim_a | 13 | 0.005 | uA of squarer a's Iin | 1 1 1 2 4 7 13 25 32 64 112 208 176 | 3.230 | 97.188 | steers each bit between ha and d3a; the fixed half is a DC sink |
-| trim_b | 13 | 0.005 | uA of squarer b's Iin | 1 1 1 2 4 7 13 25 32 64 112 208 160 | 3.150 | 96.138 | steers each bit between hb and d3b; the fixed half is a DC sink |
+| trim_a | 13 | 0.005 | uA of squarer a's Iin | 1 1 1 2 4 7 13 25 32 64 112 64 | 1.630 | 90.972 | adds to ha and takes the same from d3a, or with its sign bit the reverse |
+| trim_b | 13 | 0.005 | uA of squarer b's Iin | 1 1 1 2 4 7 13 25 32 64 112 64 | 1.630 | 90.972 | adds to hb and takes the same from d3b, or with its sign bit the reverse |
 | trim_bal | 13 | 0.005 | uA of squarer b's loop bias | 1 1 1 2 4 7 13 25 32 64 112 192 | 6.810 | 303.156 | adds to b's loop bias and to both its feeds, or with its sign bit takes from them |
 | trim_out | 11 | 0.020 | uA of Iout | 1 1 1 2 4 7 13 25 32 32 | 2.360 | 74.340 | sources into out, or with its sign bit sinks from it |
 
@@ -439,15 +439,15 @@ The pair sets, with the measured sigma of a copy against its diode and the fit's
 | mismatch pairs | every matched device whose error reaches a squarer's Iin or out, listed | 123.334 | pfcy1 | met |
 | untrimmed mismatch | sigma with every trim at zero, printed | 0.637 | ff_m40 | met |
 | trims | every sample's setting within range, and no gap between codes at 3 sigma | 0.196 | trim_a | met |
-| trim residual | what the 27 C trim leaves at -40 and 125 C, printed | 487.290 | ff_m40 | met |
-| offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.334 | ff_m40 | missed |
-| nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 11.703 | ff_m40 | missed |
-| dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | -0.012 | fs_m40, b | missed |
+| trim residual | what the 27 C trim leaves at -40 and 125 C, printed | 487.587 | ff_m40 | met |
+| offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.326 | ff_m40 | missed |
+| nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 11.385 | ff_m40 | missed |
+| dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | 0.018 | fs_m40, b | met |
 | poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 27.733 | ss_125, hb | missed |
 | loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 4.417 | ss_125, follower x1a | missed |
 | delay | difference of the output paths' delays within 0.3 ns at the ac bench's bias, every process at 125 C | 0.207 | fs_125 | met |
-| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 131.800 | Ix (uA) -5, Iy (uA) -5 | met |
-| gate area | box estimated from footprints under 2500 um2 | 4295.031 | estimated box | missed |
+| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 141.068 | Ix (uA) -5, Iy (uA) -5 | missed |
+| gate area | box estimated from footprints under 2500 um2 | 4255.573 | estimated box | missed |
 
 ### Headroom
 
@@ -748,104 +748,104 @@ Target: every sample's setting within range, and no gap between codes at 3 sigma
 
 | trim | quantity | error sigma | range (mean + 4 sigma) | step | bits | fine units | coarse units | full current (uA) | least margin (steps) | runs out of range |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trim_a | uA of squarer a's Iin | 0.397 | 1.602 | 0.005 | 13 | 54 | 37 | 3.230 | 0.196 | 0 |
-| trim_b | uA of squarer b's Iin | 0.391 | 1.571 | 0.005 | 13 | 54 | 36 | 3.150 | 0.196 | 0 |
+| trim_a | uA of squarer a's Iin | 0.397 | 1.602 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
+| trim_b | uA of squarer b's Iin | 0.391 | 1.571 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
 | trim_bal | uA of squarer b's loop bias | 0.540 | 2.258 | 0.005 | 13 | 54 | 25 | 6.810 | 0.196 | 0 |
 | trim_out | uA of Iout | 0.536 | 2.174 | 0.020 | 11 | 54 | 4 | 2.360 | 0.196 | 0 |
 
-A fine unit is one step, a coarse unit 16 steps; bit weights, fine units first, trim_a 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 208, 176; trim_b 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 208, 160; trim_bal 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 192; trim_out 1, 1, 1, 2, 4, 7, 13, 25, 32, 32.
+A fine unit is one step, a coarse unit 16 steps; bit weights, fine units first, trim_a 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_b 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_bal 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 192; trim_out 1, 1, 1, 2, 4, 7, 13, 25, 32, 32.
 
 The range is the mean and four sigma of the setting the search finds at 27 C, worst process; runs out of range count the 20 samples at each process's trim corner.
 
 ### Trim residual
 
-Target: what the 27 C trim leaves at -40 and 125 C, printed. Verdict: met, worst 487.290 at ff_m40.
+Target: what the 27 C trim leaves at -40 and 125 C, printed. Verdict: met, worst 487.587 at ff_m40.
 
 | corner | drift of Iin a (nA) | drift of Iin b (nA) | copy error at the edges (nA) | half step (nA) | DAC drift (nA) |
 |---|---|---|---|---|---|
-| tt_m40 | 270.578 | 253.480 | 477.222 | 2.500 | 46.115 |
-| tt_125 | 276.724 | 258.555 | 335.785 | 2.500 | 39.498 |
-| ss_m40 | 265.734 | 249.435 | 466.824 | 2.500 | 46.115 |
-| ss_125 | 271.535 | 253.764 | 328.816 | 2.500 | 39.498 |
-| ff_m40 | 275.091 | 258.018 | 487.290 | 2.500 | 46.115 |
-| ff_125 | 281.823 | 263.212 | 342.532 | 2.500 | 39.498 |
-| sf_m40 | 270.696 | 253.634 | 477.333 | 2.500 | 46.115 |
-| sf_125 | 276.840 | 258.633 | 335.941 | 2.500 | 39.498 |
-| fs_m40 | 270.278 | 253.350 | 476.738 | 2.500 | 46.115 |
-| fs_125 | 276.475 | 258.429 | 335.446 | 2.500 | 39.498 |
+| tt_m40 | 270.287 | 252.368 | 477.559 | 2.500 | 24.063 |
+| tt_125 | 275.729 | 258.249 | 335.596 | 2.500 | 20.610 |
+| ss_m40 | 265.547 | 248.126 | 467.125 | 2.500 | 24.063 |
+| ss_125 | 270.007 | 253.002 | 328.613 | 2.500 | 20.610 |
+| ff_m40 | 274.930 | 256.532 | 487.587 | 2.500 | 24.153 |
+| ff_125 | 280.555 | 263.295 | 342.324 | 2.500 | 20.688 |
+| sf_m40 | 270.307 | 252.503 | 477.628 | 2.500 | 24.063 |
+| sf_125 | 275.687 | 258.361 | 335.734 | 2.500 | 20.610 |
+| fs_m40 | 269.964 | 252.231 | 477.078 | 2.500 | 24.063 |
+| fs_125 | 275.482 | 258.106 | 335.259 | 2.500 | 20.610 |
 
 The drift is the sigma of each Iin error at zero input with the codes found at 27 C (400 samples); the search nulls the odd part at the grid's edges, so this holds the copies' error that varies with signal as well. The copy error at the edges is the largest change of an Iin error from zero input to a search point, worst of 20 samples, and the DAC drift the largest change of an input trim's value from 27 C.
 
 ### Offset
 
-Target: mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA. Verdict: missed, worst 0.334 at ff_m40.
+Target: mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA. Verdict: missed, worst 0.326 at ff_m40.
 
 | corner | mean (uA) | sigma (uA) | mean - 3 sigma (uA) | mean + 3 sigma (uA) | worst (uA) |
 |---|---|---|---|---|---|
-| tt_27 | -3.911e-04 | 0.006 | -0.019 | 0.018 | 0.019 |
-| tt_m40 | 0.004 | 0.108 | -0.320 | 0.329 | 0.329 |
-| tt_125 | -0.006 | 0.092 | -0.282 | 0.269 | 0.282 |
-| ss_m40 | 0.004 | 0.108 | -0.319 | 0.327 | 0.327 |
-| ss_125 | -0.004 | 0.090 | -0.275 | 0.266 | 0.275 |
-| ff_m40 | 0.005 | 0.110 | -0.324 | 0.334 | 0.334 |
-| ff_125 | -0.007 | 0.092 | -0.284 | 0.270 | 0.284 |
-| sf_m40 | 0.005 | 0.108 | -0.319 | 0.330 | 0.330 |
-| sf_125 | -0.005 | 0.091 | -0.280 | 0.269 | 0.280 |
-| fs_m40 | 0.005 | 0.108 | -0.318 | 0.328 | 0.328 |
-| fs_125 | -0.006 | 0.092 | -0.282 | 0.271 | 0.282 |
+| tt_27 | 2.235e-04 | 0.006 | -0.017 | 0.018 | 0.018 |
+| tt_m40 | 0.005 | 0.106 | -0.312 | 0.323 | 0.323 |
+| tt_125 | -0.006 | 0.090 | -0.275 | 0.264 | 0.275 |
+| ss_m40 | 0.004 | 0.105 | -0.310 | 0.319 | 0.319 |
+| ss_125 | -0.005 | 0.089 | -0.271 | 0.261 | 0.271 |
+| ff_m40 | 0.005 | 0.107 | -0.316 | 0.326 | 0.326 |
+| ff_125 | -0.008 | 0.090 | -0.278 | 0.263 | 0.278 |
+| sf_m40 | 0.005 | 0.106 | -0.313 | 0.323 | 0.323 |
+| sf_125 | -0.006 | 0.090 | -0.275 | 0.263 | 0.275 |
+| fs_m40 | 0.005 | 0.105 | -0.310 | 0.320 | 0.320 |
+| fs_125 | -0.006 | 0.090 | -0.277 | 0.266 | 0.277 |
 
 400 samples, each trimmed at its process's 27 C corner with quantized codes and measured with the DAC's own drift; the systematic offset of the hand model is included.
 
 ### Nonlinearity over mismatch
 
-Target: worst of 20 samples at every corner at most 1.6 %. Verdict: missed, worst 11.703 at ff_m40.
+Target: worst of 20 samples at every corner at most 1.6 %. Verdict: missed, worst 11.385 at ff_m40.
 
 | corner | core systematic (%) | core random (%) | input path (%) | DAC steps (%) | sum of shares (%) | all together (%) | median (%) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 0.804 | 4.262 | 3.523 | 0.125 | 8.714 | 6.653 | 3.097 |
-| tt_m40 | 0.545 | 5.291 | 10.231 | 0.125 | 16.192 | 11.494 | 4.287 |
-| tt_125 | 1.153 | 4.960 | 9.309 | 0.125 | 15.547 | 9.245 | 4.917 |
-| ss_m40 | 0.603 | 5.227 | 10.059 | 0.125 | 16.014 | 11.400 | 4.249 |
-| ss_125 | 1.355 | 4.849 | 9.111 | 0.125 | 15.441 | 9.332 | 4.987 |
-| ff_m40 | 0.487 | 5.356 | 10.393 | 0.125 | 16.362 | 11.703 | 4.374 |
-| ff_125 | 0.959 | 5.070 | 9.497 | 0.125 | 15.652 | 9.537 | 5.011 |
-| sf_m40 | 0.533 | 5.289 | 10.237 | 0.125 | 16.184 | 11.632 | 4.259 |
-| sf_125 | 1.116 | 4.949 | 9.306 | 0.125 | 15.496 | 9.160 | 4.886 |
-| fs_m40 | 0.559 | 5.289 | 10.212 | 0.125 | 16.185 | 11.447 | 4.291 |
-| fs_125 | 1.192 | 4.967 | 9.301 | 0.125 | 15.584 | 9.331 | 4.928 |
+| tt_27 | 0.804 | 4.262 | 3.523 | 0.125 | 8.714 | 6.699 | 3.129 |
+| tt_m40 | 0.545 | 5.291 | 10.231 | 0.125 | 16.192 | 11.057 | 4.028 |
+| tt_125 | 1.153 | 4.960 | 9.309 | 0.125 | 15.547 | 9.718 | 4.811 |
+| ss_m40 | 0.603 | 5.227 | 10.059 | 0.125 | 16.014 | 10.732 | 3.962 |
+| ss_125 | 1.355 | 4.849 | 9.111 | 0.125 | 15.441 | 9.864 | 4.888 |
+| ff_m40 | 0.487 | 5.356 | 10.393 | 0.125 | 16.362 | 11.385 | 4.131 |
+| ff_125 | 0.959 | 5.070 | 9.497 | 0.125 | 15.652 | 9.611 | 4.917 |
+| sf_m40 | 0.533 | 5.289 | 10.237 | 0.125 | 16.184 | 11.093 | 4.075 |
+| sf_125 | 1.116 | 4.949 | 9.306 | 0.125 | 15.496 | 9.689 | 4.814 |
+| fs_m40 | 0.559 | 5.289 | 10.212 | 0.125 | 16.185 | 10.937 | 4.039 |
+| fs_125 | 1.192 | 4.967 | 9.301 | 0.125 | 15.584 | 9.863 | 4.813 |
 
 Each share is the worst sample of that error alone, trimmed at 27 C with exact settings and measured at the corner; all together adds the quantized codes and the DACs' drift. The worst over the corners is the worst of 220 runs.
 
 ### Dead zone
 
-Target: each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma. Verdict: missed, worst -0.012 at fs_m40, b.
+Target: each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma. Verdict: met, worst 0.018 at fs_m40, b.
 
 | corner | squarer | standing (uA) | systematic (uA) | random mean - 3 sigma (uA) | DACs at 3 sigma (uA) | least output (uA) |
 |---|---|---|---|---|---|---|
-| tt_27 | a | 1.250 | 5.483e-04 | -0.691 | 0.196 | 0.364 |
-| tt_27 | b | 1.250 | 5.483e-04 | -0.741 | 0.340 | 0.169 |
-| tt_m40 | a | 1.250 | -0.031 | -0.831 | 0.196 | 0.192 |
-| tt_m40 | b | 1.250 | -0.031 | -0.886 | 0.340 | -0.007 |
-| tt_125 | a | 1.250 | 0.053 | -0.575 | 0.196 | 0.532 |
-| tt_125 | b | 1.250 | 0.053 | -0.621 | 0.340 | 0.342 |
-| ss_m40 | a | 1.250 | -0.044 | -0.823 | 0.196 | 0.187 |
-| ss_m40 | b | 1.250 | -0.044 | -0.876 | 0.340 | -0.010 |
-| ss_125 | a | 1.250 | 0.037 | -0.569 | 0.196 | 0.521 |
-| ss_125 | b | 1.250 | 0.037 | -0.614 | 0.340 | 0.333 |
-| ff_m40 | a | 1.250 | -0.019 | -0.838 | 0.196 | 0.197 |
-| ff_m40 | b | 1.250 | -0.019 | -0.895 | 0.340 | -0.003 |
-| ff_125 | a | 1.250 | 0.068 | -0.580 | 0.196 | 0.542 |
-| ff_125 | b | 1.250 | 0.068 | -0.627 | 0.340 | 0.350 |
-| sf_m40 | a | 1.250 | -0.025 | -0.830 | 0.196 | 0.198 |
-| sf_m40 | b | 1.250 | -0.025 | -0.885 | 0.340 | -0.001 |
-| sf_125 | a | 1.250 | 0.060 | -0.575 | 0.196 | 0.539 |
-| sf_125 | b | 1.250 | 0.060 | -0.621 | 0.340 | 0.349 |
-| fs_m40 | a | 1.250 | -0.036 | -0.831 | 0.196 | 0.187 |
-| fs_m40 | b | 1.250 | -0.036 | -0.886 | 0.340 | -0.012 |
-| fs_125 | a | 1.250 | 0.046 | -0.575 | 0.196 | 0.525 |
-| fs_125 | b | 1.250 | 0.046 | -0.621 | 0.340 | 0.336 |
+| tt_27 | a | 1.250 | 5.483e-04 | -0.691 | 0.133 | 0.427 |
+| tt_27 | b | 1.250 | 5.483e-04 | -0.741 | 0.310 | 0.199 |
+| tt_m40 | a | 1.250 | -0.031 | -0.831 | 0.133 | 0.255 |
+| tt_m40 | b | 1.250 | -0.031 | -0.886 | 0.310 | 0.024 |
+| tt_125 | a | 1.250 | 0.053 | -0.575 | 0.133 | 0.595 |
+| tt_125 | b | 1.250 | 0.053 | -0.621 | 0.310 | 0.372 |
+| ss_m40 | a | 1.250 | -0.044 | -0.823 | 0.133 | 0.250 |
+| ss_m40 | b | 1.250 | -0.044 | -0.876 | 0.310 | 0.020 |
+| ss_125 | a | 1.250 | 0.037 | -0.569 | 0.133 | 0.584 |
+| ss_125 | b | 1.250 | 0.037 | -0.614 | 0.310 | 0.363 |
+| ff_m40 | a | 1.250 | -0.019 | -0.838 | 0.133 | 0.260 |
+| ff_m40 | b | 1.250 | -0.019 | -0.895 | 0.310 | 0.027 |
+| ff_125 | a | 1.250 | 0.068 | -0.580 | 0.133 | 0.604 |
+| ff_125 | b | 1.250 | 0.068 | -0.627 | 0.310 | 0.380 |
+| sf_m40 | a | 1.250 | -0.025 | -0.830 | 0.133 | 0.261 |
+| sf_m40 | b | 1.250 | -0.025 | -0.885 | 0.310 | 0.029 |
+| sf_125 | a | 1.250 | 0.060 | -0.575 | 0.133 | 0.602 |
+| sf_125 | b | 1.250 | 0.060 | -0.621 | 0.310 | 0.379 |
+| fs_m40 | a | 1.250 | -0.036 | -0.831 | 0.133 | 0.249 |
+| fs_m40 | b | 1.250 | -0.036 | -0.885 | 0.310 | 0.018 |
+| fs_125 | a | 1.250 | 0.046 | -0.575 | 0.133 | 0.588 |
+| fs_125 | b | 1.250 | 0.046 | -0.621 | 0.310 | 0.366 |
 
-400 samples with their codes from 27 C; a steering DAC's units and its fixed sinks are taken as equal in total area.
+400 samples with their codes from 27 C; each DAC's outputs are taken as matched to each other as its units are.
 
 ### Poles
 
@@ -935,17 +935,17 @@ Each squarer's output carries a part in phase with Ix that cancels at out only w
 
 ### Supply
 
-Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: met, worst 131.800 at Ix (uA) -5, Iy (uA) -5.
+Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: missed, worst 141.068 at Ix (uA) -5, Iy (uA) -5.
 
 | Ix (uA) | Iy (uA) | total (uA) |
 |---|---|---|
-| -5.000 | -5.000 | 131.800 |
+| -5.000 | -5.000 | 141.068 |
 
-Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 3.23, trim_b 3.15, trim_bal 6.81, trim_out 2.36.
+Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 1.63, trim_b 1.63, trim_bal 6.81, trim_out 2.36, tr 1.25, trf 0.0781, tap 3.26, tbp 3.26, tbalp 4.54.
 
 ### Gate area
 
-Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4295.031 at estimated box.
+Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4255.573 at estimated box.
 
 | group | gate area (um2) | footprints (um2) |
 |---|---|---|
@@ -955,11 +955,11 @@ Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 429
 | follower | 48.000 | 108.558 |
 | loop | 96.000 | 172.574 |
 | signal | 99.000 | 302.220 |
-| trim | 570.822 | 1286.262 |
-| all | 1238.942 | 2791.770 |
-| estimated box |  | 4295.031 |
+| trim | 559.440 | 1260.614 |
+| all | 1227.560 | 2766.122 |
+| estimated box |  | 4255.573 |
 
-Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.72 of the 2500 um2 row and 2.86 of the 1500 um2 stretch row.
+Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.70 of the 2500 um2 row and 2.84 of the 1500 um2 stretch row.
 
 ## Checks against ngspice
 
@@ -973,20 +973,20 @@ Each attempt below changes the chosen sizes in one way and runs every ledger aga
 
 | attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | mismatch pairs | untrimmed mismatch | trims | trim residual | offset | nonlinearity over mismatch | dead zone | poles | loops | delay | supply | gate area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.334 * | 0.637 * | 0.196 * | 487.290 * | 0.334 | 11.703 | -0.012 | 27.733 | 4.417 | 0.207 * | 131.800 * | 4295.031 |
-| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 123.334 * | 0.637 * | 0.196 * | 487.276 * | 0.333 | 11.996 | -0.012 | 29.186 | 4.122 | 0.207 * | 131.800 * | 4290.008 |
-| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 145.230 * | 0.754 * | 0.196 * | 488.575 * | 0.373 | 11.262 | -0.111 | 29.672 | 16.538 | 0.207 * | 132.600 * | 4247.057 |
-| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 124.527 * | 0.653 * | 0.196 * | 437.995 * | 0.340 | 12.078 | 0.003 * | 27.733 | 4.417 | 0.876 | 132.440 * | 4343.712 |
-| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.528 * | 0.196 * | 270.112 * | 0.255 * | 6.600 | 0.248 * | 10.915 | 4.417 | 0.207 * | 128.680 * | 4288.465 |
-| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 123.334 * | 0.637 * | 0.196 * | 487.290 * | 0.334 | 11.703 | -0.012 | 27.733 | 17.461 | 0.207 * | 131.800 * | 4280.071 |
-| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.556 * | 0.196 * | 324.246 * | 0.271 * | 7.230 | 0.181 * | 17.532 | 4.417 | 0.207 * | 129.320 * | 4246.121 |
-| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 123.334 * | 0.600 * | 0.196 * | 467.932 * | 0.313 * | 11.192 | 0.063 * | 12.143 | 4.417 | 2.295 | 129.000 * | 4227.851 |
-| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 102.036 * | 0.478 * | 0.196 * | 248.921 * | 0.235 * | 5.436 | 0.340 * | 10.915 | 4.417 | 2.295 | 125.480 * | 4230.067 |
-| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 102.036 * | 0.406 * | 0.196 * | 102.237 * | 0.191 * | 3.188 | 0.541 * | 5.066 | 4.417 | 5.453 | 122.360 * | 4486.840 |
+| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.334 * | 0.637 * | 0.196 * | 487.587 * | 0.326 | 11.385 | 0.018 * | 27.733 | 4.417 | 0.207 * | 141.068 | 4255.573 |
+| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 123.334 * | 0.637 * | 0.196 * | 487.574 * | 0.328 | 11.147 | 0.019 * | 29.186 | 4.122 | 0.207 * | 141.068 | 4249.976 |
+| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 145.230 * | 0.754 * | 0.196 * | 488.932 * | 0.373 | 11.423 | -0.082 | 29.672 | 16.538 | 0.207 * | 142.188 | 4205.957 |
+| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 124.527 * | 0.653 * | 0.196 * | 436.836 * | 0.341 | 12.464 | 0.035 * | 27.733 | 4.417 | 0.876 | 141.868 | 4296.899 |
+| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.528 * | 0.196 * | 269.961 * | 0.253 * | 6.702 | 0.266 * | 10.915 | 4.417 | 0.207 * | 136.508 | 4295.131 |
+| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 123.334 * | 0.637 * | 0.196 * | 487.587 * | 0.326 | 11.385 | 0.018 * | 27.733 | 17.461 | 0.207 * | 141.068 | 4240.366 |
+| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.556 * | 0.196 * | 324.192 * | 0.272 * | 7.908 | 0.203 * | 17.532 | 4.417 | 0.207 * | 137.468 | 4241.749 |
+| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 123.334 * | 0.600 * | 0.196 * | 468.044 * | 0.310 * | 11.576 | 0.101 * | 12.143 | 4.417 | 2.295 | 136.268 | 4184.687 |
+| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 102.036 * | 0.478 * | 0.196 * | 248.806 * | 0.238 * | 6.045 | 0.364 * | 10.915 | 4.417 | 2.295 | 131.308 * | 4238.568 |
+| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 102.036 * | 0.406 * | 0.196 * | 102.216 * | 0.188 * | 3.063 | 0.559 * | 5.066 | 4.417 | 5.453 | 126.588 * | 4518.404 |
 
 ## Budget of the nonlinearity over mismatch
 
-The budget does not close. With the chosen sizes the worst of 220 runs is 11.70 % at ff_m40, against 1.6 %. There the core's systematic share is 0.49 %, its random share 5.36 % and the input path's 10.39 %, so the random parts are cut first. Both grow with the copies' mismatch and not with any constant that a trim can null: a copy's error changes with its current, which in the class-AB stage swings from its quiescent to several times it, and the error of the closure copy multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches 487 nA of Iin at ff_m40, and each 10 nA of Iin error is 0.4 % of full scale at half scale. The best attempt, longer input units and closure mirrors, brings the worst run to 3.19 % at ss_125, and its poles ledger shows the cost. No attempt reaches the budget, and the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the closure units that of d3.
+The budget does not close. With the chosen sizes the worst of 220 runs is 11.39 % at ff_m40, against 1.6 %. There the core's systematic share is 0.49 %, its random share 5.36 % and the input path's 10.39 %, so the random parts are cut first. Both grow with the copies' mismatch and not with any constant that a trim can null: a copy's error changes with its current, which in the class-AB stage swings from its quiescent to several times it, and the error of the closure copy multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches 488 nA of Iin at ff_m40, and each 10 nA of Iin error is 0.4 % of full scale at half scale. The best attempt, longer input units and closure mirrors, brings the worst run to 3.06 % at ss_125, and its poles ledger shows the cost. No attempt reaches the budget, and the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the closure units that of d3.
 
 ## Misses
 
@@ -996,9 +996,9 @@ These ledgers miss their targets with the topology and sizes above. They stay mi
 - inversion: worst 2.993 at ff_125, m3a (inversion coefficient of every loop device at least 4 at its smallest current, 1.25 uA)
 - square law: worst 1.270 at ss_125 (IO at |Iin| = 5 uA against Iin^2/(2 IB) and the nonlinearity the law leaves, at most 1 % of full scale)
 - linear feedthrough: worst 3.051 at ss_125 (systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim)
-- offset: worst 0.334 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
-- nonlinearity over mismatch: worst 11.703 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
-- dead zone: worst -0.012 at fs_m40, b (each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma)
+- offset: worst 0.326 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
+- nonlinearity over mismatch: worst 11.385 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
 - poles: worst 27.733 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
 - loops: worst 4.417 at ss_125, follower x1a (phase margin of every loop at least 60 degrees at ss_125 and sf_125)
-- gate area: worst 4295.031 at estimated box (box estimated from footprints under 2500 um2)
+- supply: worst 141.068 at Ix (uA) -5, Iy (uA) -5 (every branch from vdd summed at the worst grid point under 135 uA, every trim at full current)
+- gate area: worst 4255.573 at estimated box (box estimated from footprints under 2500 um2)
