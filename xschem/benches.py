@@ -85,7 +85,7 @@ def trim_then_measure(trimmed):
     control = search.Search(trimmed)
     return ([f"option temp={search.SEARCH_TEMP}", *control.lines, *search.report(trimmed),
              f"let temp_trim_c = {search.SEARCH_TEMP}", "print temp_trim_c temp_measure_c",
-             f'echo "trim search: {len(control.stages)} sweeps, {control.points} points, {control.measured} measured"',
+             f"echo trim search: {len(control.stages)} sweeps {control.points} points {control.measured} measured",
              "option temp=$&temp_measure_c"])
 
 

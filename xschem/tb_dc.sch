@@ -780,7 +780,7 @@ let trim_out_residual_ua = residual_trim_out * 1e6
 print trim_out_code trim_out_in_range trim_out_residual_ua
 let temp_trim_c = 27
 print temp_trim_c temp_measure_c
-echo \"trim search: 6 sweeps, 211 points, 169 measured\"
+echo trim search: 6 sweeps 211 points 169 measured
 option temp=$&temp_measure_c
 dc iix -5u 5u 1u iiy -5u 5u 1u
 wrdata dc.dat i(vix) i(viy) i(vout) i(vdd) i(vib)
