@@ -3,7 +3,7 @@ LAZCELL := PYTHONPATH=src $(PYTHON) -m lazcell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 
-.PHONY: all build gds test pytest check-layout signoff pending sim layout-check analysis schematic clean
+.PHONY: all build gds test pytest check-layout signoff search-cost pending sim layout-check analysis schematic clean
 
 
 # which configuration holds each bench
@@ -63,6 +63,13 @@ sim: build
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name [CORNER=tt_27]"; exit 1; }
 	signoff sim $(BENCH_CONFIG) $(BENCH) --corner $(CORNER)
 
+# the trim search's points times the time of one, from the dc runs of the last sign-off, against the CI
+# budget; the two rows that signoff/multiplier.toml leaves out for their cost are the locked offset row
+# (40 samples at eleven corners) and the project's nonlinearity_mismatch_all (20 samples at eleven corners)
+search-cost: .venv/ready
+	@PYTHONPATH=src $(PYTHON) -m lazcell.search --cores $$(nproc) --further offset=440 \
+		--further nonlinearity_mismatch_all=220 build/signoff/multiplier/spec/dc/*/run.log
+
 layout-check: build
 	@for config in $(CONFIGS); do signoff run $$config --only drc,lvs,pex,spec || exit 1; done
 
@@ -70,7 +77,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-test: pytest check-layout signoff pending
+test: pytest check-layout signoff search-cost pending
 
 clean:
 	rm -rf build

@@ -27,14 +27,19 @@ def test_schematic_and_symbol_are_fresh():
     assert Path("xschem/multiplier.sym").read_text() == multiplier.symbol_text("multiplier", multiplier.ports(SIZING))
 
 
-@pytest.mark.parametrize("bench", ["dc", "offset"])
+@pytest.mark.parametrize("bench", ["dc", "offset", "ac", "thd"])
 def test_benches_are_fresh(bench):
     trimmed = search.trims(SIZING)
     nodesets = Path("xschem/multiplier.nodeset").read_text().strip()
-    control = {"dc": benches.dc_control, "offset": benches.offset_control}[bench](trimmed)
+    control = {"dc": benches.dc_control, "offset": benches.offset_control, "ac": benches.ac_control,
+               "thd": benches.thd_control}[bench](trimmed)
     title = {"dc": "multiplier dc bench: Ix and Iy over the grid, trims found at 27 C",
-             "offset": "multiplier offset bench: Iout at zero inputs, trims found at 27 C"}[bench]
-    assert benches.bench(title, SIZING, nodesets, control) == Path(f"xschem/tb_{bench}.sch").read_text()
+             "offset": "multiplier offset bench: Iout at zero inputs, trims found at 27 C",
+             "ac": "multiplier ac bench: small-signal Ix at Ix = 0 and Iy = 5 uA, trims found at 27 C",
+             "thd": "multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C"}[bench]
+    inputs = {"ac": {"ix": "dc 0 ac 1u"},
+              "thd": {"ix": "dc 0 sin(0 5u 1meg)", "inputs": [".csparam iy_bias_ua={iy_ua}"]}}.get(bench, {})
+    assert benches.bench(title, SIZING, nodesets, control, **inputs) == Path(f"xschem/tb_{bench}.sch").read_text()
 
 
 # the schematic holds exactly the sizing table's units

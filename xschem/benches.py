@@ -1,4 +1,4 @@
-"""Types out the multiplier's testbenches, xschem/tb_dc.sch and xschem/tb_offset.sch.
+"""Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch and tb_thd.sch.
 
 Run from the project's root after xschem/multiplier.py: PYTHONPATH=src python3 xschem/benches.py
 The trim drivers and the control block of each bench hold the trim search of lazcell.search, and its
@@ -16,6 +16,10 @@ NODESETS = Path("xschem/multiplier.nodeset")
 HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 GRID = "iix -5u 5u 1u iiy -5u 5u 1u"
 VECTORS = "i(vix) i(viy) i(vout) i(vdd) i(vib)"
+SWEEP = "ac dec 20 1k 10g"
+# 1 MHz: two periods to settle, then a record of eight periods at 64 points a period
+PERIOD_NS = 1000
+TRANSIENT = f"tran {PERIOD_NS / 64:g}n {10 * PERIOD_NS:g}n 0 {PERIOD_NS / 64:g}n"
 
 
 def escape(text):
@@ -43,7 +47,7 @@ class Sheet:
         self.lines.append(f'C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value="{escape(text)}"}}')
 
 
-def bench(title, sizing, nodesets, control):
+def bench(title, sizing, nodesets, control, ix="0", inputs=None):
     trimmed = search.trims(sizing)
     ports = ["vdd", "vss", "ix", "iy", "ib", "out", *[pin for trim in trimmed for pin in trim.pins]]
     sheet = Sheet(title)
@@ -56,8 +60,9 @@ def bench(title, sizing, nodesets, control):
     sheet.two_pin("vsource.sym", -100, 100, 'name=Vsink value="\\{vdd/2\\}" savecurrent=false', "sink", "0")
 
     # input currents into the pins, each through an ammeter
-    for offset, pin in ((0, "ix"), (100, "iy")):
-        sheet.two_pin("isource.sym", offset, 0, f"name=I{pin} value=0", "0", f"{pin}s")
+    for offset, pin, value in ((0, "ix", ix), (100, "iy", "0")):
+        quoted = f'"{value}"' if " " in value else value
+        sheet.two_pin("isource.sym", offset, 0, f"name=I{pin} value={quoted}", "0", f"{pin}s")
         sheet.two_pin("ammeter.sym", offset, 100, f"name=Vi{pin[1]} savecurrent=false", f"{pin}s", pin)
 
     # the multiplier
@@ -67,6 +72,8 @@ def bench(title, sizing, nodesets, control):
         sheet.label(x0 + x, y0 + y, "0" if port == "vss" else port, flip=1 if x > 0 else 0)
 
     sheet.code(-400, 300, "drivers", "\n".join(search.drivers(trimmed)))
+    if inputs:
+        sheet.code(400, 300, "inputs", "\n".join(inputs))
     sheet.code(-400, 600, "nodesets", nodesets)
     sheet.code(400, 600, "commands", "\n".join(control))
     return "\n".join(sheet.lines) + "\n"
@@ -83,7 +90,9 @@ def after_first_run():
 
 def trim_then_measure(trimmed):
     control = search.Search(trimmed)
-    return ([f"option temp={search.SEARCH_TEMP}", *control.lines, *search.report(trimmed),
+    # the analysis time that rusage adds up before and after the search gives the search's own time
+    return ([f"echo {search.TIME_START}", "rusage time", f"option temp={search.SEARCH_TEMP}", *control.lines,
+             f"echo {search.TIME_END}", "rusage time", *search.report(trimmed),
              f"let temp_trim_c = {search.SEARCH_TEMP}", "print temp_trim_c temp_measure_c",
              f"echo trim search: {len(control.stages)} sweeps {control.points} points {control.measured} measured",
              "option temp=$&temp_measure_c"])
@@ -101,6 +110,18 @@ def offset_control(trimmed):
             "wrdata offset.dat trimmed untrimmed", ".endc"]
 
 
+def ac_control(trimmed):
+    return [*opening(), "op", *after_first_run(), "destroy $last",
+            *trim_then_measure(trimmed), "alter iiy dc = 5u", SWEEP, "wrdata ac.dat i(vout)", ".endc"]
+
+
+def thd_control(trimmed):
+    # the search runs with Iy at zero, so the run's Iy is set only after it
+    return [*opening(), "op", *after_first_run(), "destroy $last",
+            *trim_then_measure(trimmed), "alter iiy dc = iy_bias_ua * 1e-6", TRANSIENT,
+            "linearize i(vout)", "write thd.raw", ".endc"]
+
+
 def main():
     sizing = tomllib.loads(SIZING.read_text())
     trimmed = search.trims(sizing)
@@ -109,6 +130,12 @@ def main():
         "multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", sizing, nodesets, dc_control(trimmed)))
     Path("xschem/tb_offset.sch").write_text(bench(
         "multiplier offset bench: Iout at zero inputs, trims found at 27 C", sizing, nodesets, offset_control(trimmed)))
+    Path("xschem/tb_ac.sch").write_text(bench(
+        "multiplier ac bench: small-signal Ix at Ix = 0 and Iy = 5 uA, trims found at 27 C", sizing, nodesets,
+        ac_control(trimmed), ix="dc 0 ac 1u"))
+    Path("xschem/tb_thd.sch").write_text(bench(
+        "multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C", sizing, nodesets,
+        thd_control(trimmed), ix="dc 0 sin(0 5u 1meg)", inputs=[".csparam iy_bias_ua={iy_ua}"]))
     return 0
 
 

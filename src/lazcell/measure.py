@@ -7,25 +7,35 @@ from itertools import product
 from pathlib import Path
 
 import numpy
+from spicelib import RawRead
 
 
 class MeasureError(RuntimeError):
     pass
 
 
-def read_rows(path, vectors):
-    """Values of every point written by ngspice's wrdata, one row a point and one column a vector."""
+def read_table(path):
+    """Numbers of every line of a text file that is not blank, one list a line."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    rows = []
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not a text file") from error
+    table = []
     for words in (line.split() for line in text.splitlines() if line.strip()):
         try:
-            numbers = [float(word) for word in words]
+            table.append([float(word) for word in words])
         except ValueError as error:
             raise MeasureError(f"{path}: unparsed value in {words}") from error
+    return table
+
+
+def read_rows(path, vectors):
+    """Values of every point written by ngspice's wrdata, one row a point and one column a vector."""
+    rows = []
+    for numbers in read_table(path):
 
         # wrdata writes a scale column before every vector
         if len(numbers) != 2 * vectors:
@@ -219,6 +229,145 @@ def offset(args):
     print(f"offset_untrimmed_ua = {1e6 * untrimmed:.6g}")
 
 
+REFERENCE_HZ = 1e3
+CORNER_DB = -3.0
+
+
+def read_spectrum(path):
+    """Frequency and complex value of every row that wrdata writes for one ac vector."""
+    path = Path(path)
+    rows = read_table(path)
+    if not rows:
+        raise MeasureError(f"{path}: no ac rows")
+    for row in rows:
+        if len(row) != 3:
+            raise MeasureError(f"{path}: expected 3 columns (frequency, real, imaginary), found {len(row)}")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: value that is not finite in {row}")
+    frequency, real, imaginary = numpy.array(rows).T
+    return frequency, real + 1j * imaginary
+
+
+def gain_db(frequency, response):
+    """abs(response) in dB against its value in the first row, which must be at 1 kHz."""
+    if abs(frequency[0] / REFERENCE_HZ - 1) > 1e-3:
+        raise MeasureError(f"the sweep starts at {frequency[0]:g} Hz, not at 1 kHz")
+    if (numpy.diff(frequency) <= 0).any():
+        raise MeasureError("the sweep frequencies do not rise from row to row")
+    magnitude = numpy.abs(response)
+    if magnitude[0] == 0:
+        raise MeasureError("no response at 1 kHz")
+
+    # a point of exactly zero response is -inf dB, which still brackets the corner
+    with numpy.errstate(divide="ignore"):
+        return 20 * numpy.log10(magnitude / magnitude[0])
+
+
+def bandwidth_hz(frequency, response):
+    """First frequency at which abs(response) is 3 dB under its 1 kHz value, linear in log f and dB."""
+    gain = gain_db(frequency, response)
+    below = numpy.flatnonzero(gain <= CORNER_DB)
+    if below.size == 0:
+        raise MeasureError(f"the response never falls 3 dB under its 1 kHz value up to {frequency[-1]:g} Hz")
+    index = below[0]
+    fraction = (CORNER_DB - gain[index - 1]) / (gain[index] - gain[index - 1])
+    low, high = numpy.log10(frequency[index - 1:index + 1])
+    return float(10 ** (low + fraction * (high - low)))
+
+
+def peaking_db(frequency, response):
+    """Largest rise of abs(response) over its 1 kHz value, in dB, 0 when it never rises."""
+    return float(gain_db(frequency, response).max())
+
+
+def ac(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    frequency, response = read_spectrum(folder / args.data)
+    bandwidth = bandwidth_hz(frequency, response)
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.6g}")
+    print(f"peaking_db = {peaking_db(frequency, response):.6g}")
+
+
+HARMONICS = range(2, 10)
+GRID_TOLERANCE = 1e-6
+SPURIOUS_MAX_PCT = 1.0
+
+
+def read_trace(path, vector):
+    """Time axis and one trace of the first plot of a raw file."""
+    path = Path(path)
+    try:
+        raw = RawRead(path, traces_to_read="*", verbose=False)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+
+    # spicelib raises many kinds of exception on a damaged file, all of them reported alike
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable raw file ({error})") from error
+    if not raw.plots:
+        raise MeasureError(f"{path}: no plot in the raw file")
+
+    names = raw.get_trace_names()
+    for name in ("time", vector):
+        if name.casefold() not in (known.casefold() for known in names):
+            raise MeasureError(f"{path}: no trace {name}, the file holds {', '.join(names)}")
+    time = numpy.asarray(raw.get_trace("time").get_wave(), dtype=float)
+    value = numpy.asarray(raw.get_trace(vector).get_wave(), dtype=float)
+    if not (numpy.isfinite(time).all() and numpy.isfinite(value).all()):
+        raise MeasureError(f"{path}: value that is not finite in time or {vector}")
+    return time, value
+
+
+def coherent_record(time, value, frequency, settle, periods, points):
+    """Samples of exactly the given periods after settle periods, checked to lie on the grid T/points."""
+    step = 1 / (frequency * points)
+    tolerance = GRID_TOLERANCE * step
+    start = settle / frequency
+    end = (settle + periods) / frequency
+
+    # ngspice's linearized axis sits a few ulp off the grid (2 us comes out as 1.999999999999996e-06),
+    # so the window edges get the tolerance too
+    inside = (time >= start - tolerance) & (time < end - tolerance)
+    if inside.sum() != periods * points:
+        raise MeasureError(f"expected {periods * points} samples from {1e6 * start:g} us to {1e6 * end:g} us, "
+                           f"found {inside.sum()}")
+    record_time = time[inside]
+    if abs(record_time[0] - start) > tolerance or (numpy.abs(numpy.diff(record_time) - step) > tolerance).any():
+        raise MeasureError(f"the record is not on a grid of {1e9 * step:g} ns from {1e6 * start:g} us "
+                           "(is the trace linearized?)")
+    return value[inside]
+
+
+def thd_pct(time, value, frequency=1e6, settle=2, periods=8, points=64):
+    """Harmonics 2 to 9 against the fundamental, from the rfft of the coherent record, in percent."""
+    if periods < 1:
+        raise MeasureError(f"the record needs at least one period, not {periods}")
+    if 2 * HARMONICS[-1] >= points:
+        raise MeasureError(f"{points} points a period cannot resolve harmonic {HARMONICS[-1]}")
+    record = coherent_record(time, value, frequency, settle, periods, points)
+    spectrum = numpy.abs(numpy.fft.rfft(record))
+    fundamental = spectrum[periods]
+    if fundamental == 0:
+        raise MeasureError("no fundamental in the record")
+    harmonics = spectrum[[order * periods for order in HARMONICS]]
+
+    # a loop that rings or oscillates puts its tone between the harmonics, where the sum never looks,
+    # and an aliased tone lands there too, so such a record gives no distortion figure
+    between = numpy.delete(spectrum, numpy.arange(0, len(spectrum), periods))
+    spurious = 100 * numpy.sqrt(numpy.sum(between ** 2)) / fundamental
+    if spurious > SPURIOUS_MAX_PCT:
+        raise MeasureError(f"the record holds {spurious:.3g} % of the fundamental between its harmonics, "
+                           "so the output does not follow the drive (a ringing or oscillating loop)")
+    return float(100 * numpy.sqrt(numpy.sum(harmonics ** 2)) / fundamental)
+
+
+def thd(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, value = read_trace(folder / args.data, args.vector)
+    distortion = thd_pct(time, value, args.frequency, args.settle, args.periods, args.points)
+    print(f"thd_pct = {distortion:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lazcell.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -241,6 +390,17 @@ def main(argv=None):
     zero = commands.add_parser("offset", help="Iout at zero inputs, trimmed and untrimmed")
     zero.add_argument("--data", default="offset.dat")
     zero.set_defaults(run=offset)
+    response = commands.add_parser("ac", help="-3 dB bandwidth and peaking of Iout against its 1 kHz value")
+    response.add_argument("--data", default="ac.dat", help="wrdata of i(vout) from ac dec 20 1k 10g")
+    response.set_defaults(run=ac)
+    distortion = commands.add_parser("thd", help="harmonic distortion of Iout from H2 to H9, in percent")
+    distortion.add_argument("--data", default="thd.raw", help="raw file written after linearize")
+    distortion.add_argument("--frequency", type=float, default=1e6, help="fundamental, in Hz")
+    distortion.add_argument("--settle", type=float, default=2, help="periods left out before the record")
+    distortion.add_argument("--periods", type=int, default=8, help="periods in the record")
+    distortion.add_argument("--points", type=int, default=64, help="samples a period")
+    distortion.add_argument("--vector", default="i(vout)", help="trace of the output current")
+    distortion.set_defaults(run=thd)
     args = parser.parse_args(argv)
     try:
         args.run(args)

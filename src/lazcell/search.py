@@ -13,6 +13,10 @@ base code, which the control lines alter, toggled wherever the schedule says, an
 follow the schedule as well. Every sweep starts at the zero codes and ramps to its base codes. The
 tables are fixed, so every run costs the same count of points.
 """
+import argparse
+import re
+import statistics
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,6 +27,8 @@ LOW_BITS = 3        # the candidates set none, one, two or three of the lowest b
 IDLE = -1           # schedule value outside every stage: base codes, no input from the schedule
 RAMP = 6            # steps of each sweep's ramp from the zero codes to its base codes
 TOGGLE_RAMP = 1     # steps over which the schedule changes its toggled pins
+TIME_START = "trim search starts"   # echoed before the search's first rusage, and after its last
+TIME_END = "trim search ends"
 
 # figures from the points that they need
 FIGURES = {
@@ -301,3 +307,77 @@ def cost(trimmed):
     """Sweeps, points swept and points measured of one search."""
     found = Search(trimmed)
     return len(found.stages), found.points, found.measured
+
+
+# the search's time in a run's log, and its cost against the CI budget
+
+_COUNT = re.compile(r"trim search: (\d+) sweeps (\d+) points (\d+) measured\s*$")
+_ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+def timed(text):
+    """Points swept and seconds of analysis of the one search in a run's log."""
+    lines = text.splitlines()
+    counts = [match for match in map(_COUNT.match, lines) if match]
+    if len(counts) != 1:
+        raise ValueError(f"the log has {len(counts)} lines of the search's count, not one")
+
+    def analysis_after(marker):
+        places = [index for index, line in enumerate(lines) if line.strip() == marker]
+        if len(places) != 1:
+            raise ValueError(f"the log has {len(places)} lines '{marker}', not one")
+        following = lines[places[0] + 1] if places[0] + 1 < len(lines) else ""
+        match = _ANALYSIS.match(following.strip())
+        if not match:
+            raise ValueError(f"no analysis time follows '{marker}': {following!r}")
+        return float(match[1])
+
+    seconds = analysis_after(TIME_END) - analysis_after(TIME_START)
+    if not seconds > 0:
+        raise ValueError(f"the search took {seconds} s of analysis, which is not a time")
+    return int(counts[0][2]), seconds
+
+
+def budget(logs, cores, further=(), budget_s=3600):
+    """Lines that set the search's points times the time of one against the CI budget."""
+    if not logs:
+        raise ValueError("no run log to time the search in")
+    runs = {Path(log).parent.name: timed(Path(log).read_text()) for log in logs}
+    slowest = max(runs, key=lambda name: runs[name][1])
+    points, seconds = runs[slowest]
+    if any(count != points for count, _ in runs.values()):
+        raise ValueError("the runs' searches differ in their count of points")
+    typical = statistics.median(time for _, time in runs.values())
+    total = sum(time for _, time in runs.values())
+    lines = [f"trim search: {points} points a run; {seconds / points:.3f} s a point and {seconds:.1f} s a run in the slowest "
+             f"of {len(runs)} runs ({slowest}), {typical / points:.3f} s a point and {typical:.1f} s a run at the median",
+             f"trim search in this sign-off: {len(runs)} runs, {total:.0f} s of one core, {total / cores:.0f} s on {cores} cores, "
+             f"against the CI budget of {budget_s} s"]
+    for name, count in further:
+        lines.append(f"trim search in {name}, not configured: {count} runs x {points} points x {typical / points:.3f} s = "
+                     f"{count * typical:.0f} s of one core, {count * typical / cores:.0f} s on {cores} cores, against {budget_s} s")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lazcell.search", description=budget.__doc__)
+    parser.add_argument("logs", nargs="*", help="run logs of searched runs")
+    parser.add_argument("--cores", type=int, required=True)
+    parser.add_argument("--further", action="append", default=[], metavar="ROW=RUNS",
+                        help="a row that the configuration leaves out, with its count of runs")
+    args = parser.parse_args(argv)
+    try:
+        further = []
+        for item in args.further:
+            name, _, count = item.partition("=")
+            further.append((name, int(count)))
+        lines = budget(args.logs, args.cores, further)
+    except (OSError, ValueError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,7 +25,7 @@ class Device:
     w: float            # width of one unit
     l: float
     units: int
-    role: str           # loop, follower, dc, signal, bias or cascode
+    role: str           # loop, follower, dc, signal, bias, cascode, compensation or trim
     drain: str
     gate: str
     source: str
@@ -63,6 +63,7 @@ SIZES = {
     "fvf": ("pfet", 4.0, 0.5),             # input FVF device, its copies and the pull inversion
     "fvf_cascode": ("pfet", 4.0, 0.5),
     "fvf_follower": ("pfet", 8.0, 0.5),
+    "compensation": ("nfet", 6.0, 6.0),    # gate capacitor at a follower's drain, in inversion
     "gate_level": ("nfet", 0.42, 4.0),     # loop gate diode
     "bias_vcp": ("pfet", 0.6, 2.0),
     "bias_vcn": ("nfet", 0.42, 4.0),
@@ -126,6 +127,8 @@ def squarer(tag, sizes=None):
         sized(f"m6{tag}", "feedback", 1, "follower", node("x2"), node("s2"), VSS, "FVF feedback of m2, sinks x2"),
         sized(f"m7{tag}", "shift", 1, "follower", VDD, node("d1"), node("s1"), "level shift from d1 to the gate of m5"),
         sized(f"m8{tag}", "shift", 1, "follower", VDD, node("d2"), node("s2"), "level shift from d2 to the gate of m6"),
+        sized(f"c1{tag}", "compensation", 1, "compensation", VSS, node("d1"), VSS, "damps the follower loop at d1"),
+        sized(f"c2{tag}", "compensation", 1, "compensation", VSS, node("d2"), VSS, "damps the follower loop at d2"),
         sized(f"n7{tag}", "reference", 2, "dc", node("s1"), "ib", VSS, "bias of the level shift m7"),
         sized(f"n8{tag}", "reference", 2, "dc", node("s2"), "ib", VSS, "bias of the level shift m8"),
         sized(f"pfh{tag}", "source", 3, "dc", node("yfh"), "pr", VDD, "standing feed of h, IB/2 less the standing output"),

@@ -727,14 +727,15 @@ def loops(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
         i3, i4 = flow[f"m3{tag}"], flow[f"m4{tag}"]
         result[f"closure {tag}"] = (gm(f"m3{tag}", i3) / gm(f"m4{tag}", i4),
                                     [node_poles[f"h{tag}"], node_poles[f"d3{tag}"], node_poles[f"x2{tag}"]])
-        for source, follower, other, feedback, shift, feed, drain in (
-                ("x1", "m1", "m4", "m5", "m7", "pf1", "s1"), ("x2", "m2", "m3", "m6", "m8", "pf2", "s2")):
+        for source, follower, other, feedback, shift, feed, drain, damping in (
+                ("x1", "m1", "m4", "m5", "m7", "pf1", "s1", "c1"), ("x2", "m2", "m3", "m6", "m8", "pf2", "s2", "c2")):
             current = flow[f"{follower}{tag}"]
             g_follower = gm(f"{follower}{tag}", current)
             g_other = gm(f"{other}{tag}", flow[f"{other}{tag}"])
             g_feedback = gm(f"{feedback}{tag}", flow[f"{feedback}{tag}"])
             g_drain = (corner.lambda_(part(f"{feed}{tag}")) + corner.lambda_(part(f"{follower}{tag}"))) * current * 1e-6
-            c_drain = node_capacitance(corner, gates=[f"{shift}{tag}"], drains=[f"{follower}{tag}", f"{feed}{tag}"])
+            c_drain = node_capacitance(corner, gates=[f"{shift}{tag}", f"{damping}{tag}"],
+                                       drains=[f"{follower}{tag}", f"{feed}{tag}"])
             c_source = node_capacitance(corner, sources=[f"{follower}{tag}", f"{other}{tag}"], drains=[f"{feedback}{tag}"])
             gain = g_feedback * g_follower / (g_follower + g_other) / g_drain
             result[f"follower {source}{tag}"] = (gain, [pole_mhz(g_drain, c_drain), node_poles[f"{drain}{tag}"],

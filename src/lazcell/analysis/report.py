@@ -128,7 +128,9 @@ TOPOLOGY = [
     "IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current "
     "density at zero input. Each follower is held by a flipped voltage follower whose feedback device "
     "(M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps "
-    "the follower saturated hot. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the "
+    "the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) "
+    "sets the dominant pole of that loop. Without it the loop's crossing sits above the level shift's "
+    "pole, and the schematic oscillated at 36 to 48 MHz in a transient run at tt_27. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the "
     "difference of two overdrives and follows the loop's overdrive over temperature.",
     "Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, "
     "one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet "

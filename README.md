@@ -59,14 +59,16 @@ The primitives are extracted with wire resistance, so the drop along a mirror's 
 |---|---|---|---|
 | `dc` | `signoff/multiplier.toml` | IB 10 uA from a source on vdd, out held at vdd/2 through a 0 V ammeter, Ix and Iy from -5 to 5 uA in 1 uA steps | `nonlinearity_pct`, `gain` once per quadrant, `supply_ua`, `x_feedthrough_pct`, `y_feedthrough_pct`, `nonlinearity_untrimmed_pct` |
 | `offset` | none yet (see `signoff/pending`) | the same bias, Ix = Iy = 0 | `offset_ua`, `offset_untrimmed_ua` |
+| `ac` | `signoff/multiplier.toml` | the same bias, Ix = 0 with a small-signal current on ix, Iy = 5 uA, `ac dec 20 1k 10g` | `bandwidth_mhz`, `peaking_db` |
+| `thd` | `signoff/multiplier.toml` | Ix a 5 uA-peak 1 MHz sine, Iy from the row's `iy_ua` (-5 and 5 uA), 64 points a period, eight periods recorded after two | `thd_pct` |
 
-Each bench first measures the untrimmed block at the corner's temperature, then finds the trim codes at 27 °C with the trim search of `lazcell.search`, prints the codes, their range flags and both temperatures, and measures again at the corner's temperature. `lazcell.measure dc` and `lazcell.measure offset` are the post scripts. The search takes its operating points as a few dc sweeps of one schedule source that drives the trim pins and the inputs, so that each point starts from the one before.
+Each bench first measures the untrimmed block at the corner's temperature, then finds the trim codes at 27 °C with the trim search of `lazcell.search`, prints the codes, their range flags and both temperatures, and measures again at the corner's temperature. `lazcell.measure` is the post script of each (`dc`, `offset`, `ac`, `thd`). The thd bench writes the linearized output current to a raw file, and `lazcell.measure thd` takes harmonics 2 to 9 from the FFT of exactly the eight recorded periods. The search takes its operating points as a few dc sweeps of one schedule source that drives the trim pins and the inputs, so that each point starts from the one before. Each run's log holds the search's analysis time between the lines `trim search starts` and `trim search ends`, and `make search-cost` (part of `make test`) prints the search's points times the time of one against the CI budget, from the dc runs of the last sign-off.
 
 ## Hand analysis
 
 `make analysis` runs `lazcell.analysis`. It derives the squarer law with sympy, measures every unit device of the block at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run. The report also holds the attempts that were run against the missed ledgers, each with every ledger's worst figure.
 
-The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone and delay ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, loop, supply and gate-area ledgers. The supply ledger counts the drawn DACs' gate lines and flip mirrors as well. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
+The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone, loop and delay ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, supply and gate-area ledgers. The loop ledger holds each loop alone, and the ac bench shows the follower and closure loops resonating together (see `doc/multiplier.md`). The supply ledger counts the drawn DACs' gate lines and flip mirrors as well. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
 
 ## Layout checks
 

@@ -78,6 +78,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | tt_27 | nfet | 4.000 | 0.500 | 0.528 | 78.700 | 0.159 | 4.612 | 0.627 |
 | tt_27 | nfet | 4.000 | 1.000 | 0.521 | 125.915 | 0.122 | 4.887 | 0.630 |
 | tt_27 | nfet | 4.000 | 2.000 | 0.526 | 187.000 | 0.089 | 5.197 | 0.649 |
+| tt_27 | nfet | 6.000 | 6.000 | 0.514 | 215.389 | 0.039 | 5.316 | 0.671 |
 | tt_27 | nfet | 12.000 | 0.500 | 0.482 | 33.577 | 0.206 | 4.211 | 0.571 |
 | tt_27 | pfet | 0.420 | 2.000 | 0.897 | 67.850 | 0.159 | 5.780 | 1.493 |
 | tt_27 | pfet | 0.420 | 6.000 | 0.903 | 66.682 | 0.584 | 5.853 | 1.937 |
@@ -95,6 +96,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_m40 | nfet | 4.000 | 0.500 | 0.607 | 103.826 | 0.174 | 4.830 | 0.694 |
 | ss_m40 | nfet | 4.000 | 1.000 | 0.593 | 165.487 | 0.141 | 5.093 | 0.688 |
 | ss_m40 | nfet | 4.000 | 2.000 | 0.600 | 252.155 | 0.104 | 5.352 | 0.705 |
+| ss_m40 | nfet | 6.000 | 6.000 | 0.585 | 298.779 | 0.047 | 5.449 | 0.718 |
 | ss_m40 | nfet | 12.000 | 0.500 | 0.565 | 46.520 | 0.235 | 4.409 | 0.641 |
 | ss_m40 | pfet | 0.420 | 2.000 | 1.027 | 91.242 | 0.111 | 5.897 | 1.550 |
 | ss_m40 | pfet | 0.420 | 6.000 | 1.063 | 95.146 | 0.489 | 5.921 | 1.951 |
@@ -112,6 +114,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ff_m40 | nfet | 4.000 | 0.500 | 0.571 | 106.223 | 0.186 | 4.816 | 0.657 |
 | ff_m40 | nfet | 4.000 | 1.000 | 0.560 | 168.736 | 0.140 | 5.092 | 0.655 |
 | ff_m40 | nfet | 4.000 | 2.000 | 0.567 | 258.975 | 0.106 | 5.341 | 0.672 |
+| ff_m40 | nfet | 6.000 | 6.000 | 0.554 | 305.474 | 0.047 | 5.445 | 0.686 |
 | ff_m40 | nfet | 12.000 | 0.500 | 0.532 | 47.058 | 0.242 | 4.409 | 0.607 |
 | ff_m40 | pfet | 0.420 | 2.000 | 0.996 | 98.485 | 0.082 | 5.771 | 1.489 |
 | ff_m40 | pfet | 0.420 | 6.000 | 0.999 | 96.069 | 0.410 | 5.840 | 1.863 |
@@ -129,6 +132,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_125 | nfet | 4.000 | 0.500 | 0.462 | 51.956 | 0.135 | 4.460 | 0.585 |
 | ss_125 | nfet | 4.000 | 1.000 | 0.462 | 86.343 | 0.106 | 4.714 | 0.594 |
 | ss_125 | nfet | 4.000 | 2.000 | 0.461 | 124.108 | 0.075 | 5.069 | 0.613 |
+| ss_125 | nfet | 6.000 | 6.000 | 0.456 | 144.793 | 0.033 | 5.197 | 0.647 |
 | ss_125 | nfet | 12.000 | 0.500 | 0.403 | 20.963 | 0.173 | 4.062 | 0.517 |
 | ss_125 | pfet | 0.420 | 2.000 | 0.751 | 41.260 | 0.307 | 5.806 | 1.515 |
 | ss_125 | pfet | 0.420 | 6.000 | 0.742 | 41.561 | 0.766 | 5.871 | 2.038 |
@@ -146,6 +150,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | sf_125 | nfet | 4.000 | 0.500 | 0.412 | 52.478 | 0.139 | 4.458 | 0.535 |
 | sf_125 | nfet | 4.000 | 1.000 | 0.416 | 87.395 | 0.106 | 4.716 | 0.547 |
 | sf_125 | nfet | 4.000 | 2.000 | 0.417 | 125.896 | 0.075 | 5.066 | 0.568 |
+| sf_125 | nfet | 6.000 | 6.000 | 0.413 | 146.894 | 0.033 | 5.198 | 0.604 |
 | sf_125 | nfet | 12.000 | 0.500 | 0.356 | 21.061 | 0.175 | 4.069 | 0.470 |
 | sf_125 | pfet | 0.420 | 2.000 | 0.782 | 45.402 | 0.266 | 5.711 | 1.503 |
 | sf_125 | pfet | 0.420 | 6.000 | 0.753 | 42.642 | 0.742 | 5.823 | 2.022 |
@@ -163,6 +168,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ff_125 | nfet | 4.000 | 0.500 | 0.425 | 52.941 | 0.143 | 4.447 | 0.547 |
 | ff_125 | nfet | 4.000 | 1.000 | 0.428 | 88.046 | 0.106 | 4.711 | 0.559 |
 | ff_125 | nfet | 4.000 | 2.000 | 0.429 | 127.119 | 0.076 | 5.057 | 0.579 |
+| ff_125 | nfet | 6.000 | 6.000 | 0.425 | 147.927 | 0.033 | 5.193 | 0.615 |
 | ff_125 | nfet | 12.000 | 0.500 | 0.368 | 21.116 | 0.178 | 4.064 | 0.482 |
 | ff_125 | pfet | 0.420 | 2.000 | 0.710 | 51.240 | 0.229 | 5.640 | 1.387 |
 | ff_125 | pfet | 0.420 | 6.000 | 0.682 | 46.492 | 0.705 | 5.788 | 1.896 |
@@ -177,7 +183,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 
 Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at out, which the mismatch ledgers show.
 
-The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
+The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) sets the dominant pole of that loop. Without it the loop's crossing sits above the level shift's pole, and the schematic oscillated at 36 to 48 MHz in a transient run at tt_27. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
 
 Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet units at IB/8. The feeds of h and d3 are cascoded to the reference's drain voltage, and the followers' feeds sit close to it.
 
@@ -219,6 +225,8 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | m6a | nfet | 12.000 | 0.500 | 1 | follower | x2a | s2a | vss | FVF feedback of m2, sinks x2 |
 | m7a | nfet | 4.000 | 1.000 | 1 | follower | vdd | d1a | s1a | level shift from d1 to the gate of m5 |
 | m8a | nfet | 4.000 | 1.000 | 1 | follower | vdd | d2a | s2a | level shift from d2 to the gate of m6 |
+| c1a | nfet | 6.000 | 6.000 | 1 | compensation | vss | d1a | vss | damps the follower loop at d1 |
+| c2a | nfet | 6.000 | 6.000 | 1 | compensation | vss | d2a | vss | damps the follower loop at d2 |
 | n7a | nfet | 1.000 | 4.000 | 2 | dc | s1a | ib | vss | bias of the level shift m7 |
 | n8a | nfet | 1.000 | 4.000 | 2 | dc | s2a | ib | vss | bias of the level shift m8 |
 | pfha | pfet | 3.000 | 2.000 | 3 | dc | yfha | pr | vdd | standing feed of h, IB/2 less the standing output |
@@ -237,6 +245,8 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | m6b | nfet | 12.000 | 0.500 | 1 | follower | x2b | s2b | vss | FVF feedback of m2, sinks x2 |
 | m7b | nfet | 4.000 | 1.000 | 1 | follower | vdd | d1b | s1b | level shift from d1 to the gate of m5 |
 | m8b | nfet | 4.000 | 1.000 | 1 | follower | vdd | d2b | s2b | level shift from d2 to the gate of m6 |
+| c1b | nfet | 6.000 | 6.000 | 1 | compensation | vss | d1b | vss | damps the follower loop at d1 |
+| c2b | nfet | 6.000 | 6.000 | 1 | compensation | vss | d2b | vss | damps the follower loop at d2 |
 | n7b | nfet | 1.000 | 4.000 | 2 | dc | s1b | ib | vss | bias of the level shift m7 |
 | n8b | nfet | 1.000 | 4.000 | 2 | dc | s2b | ib | vss | bias of the level shift m8 |
 | pfhb | pfet | 3.000 | 2.000 | 3 | dc | yfhb | pr | vdd | standing feed of h, IB/2 less the standing output |
@@ -352,7 +362,7 @@ The trims, sized by the mismatch ledger:
 |---|---|---|---|---|---|---|---|
 | trim_a | 13 | 0.005 | uA of squarer a's Iin | 1 1 1 2 4 7 13 25 32 64 112 64 | 1.630 | 90.972 | adds to ha and takes the same from d3a, or with its sign bit the reverse |
 | trim_b | 13 | 0.005 | uA of squarer b's Iin | 1 1 1 2 4 7 13 25 32 64 112 64 | 1.630 | 90.972 | adds to hb and takes the same from d3b, or with its sign bit the reverse |
-| trim_bal | 13 | 0.005 | uA of squarer b's loop bias | 1 1 1 2 4 7 13 25 32 64 112 192 | 6.810 | 303.156 | adds to b's loop bias and to both its feeds, or with its sign bit takes from them |
+| trim_bal | 14 | 0.005 | uA of squarer b's loop bias | 1 1 1 2 4 7 13 25 32 64 112 208 32 | 7.530 | 314.874 | adds to b's loop bias and to both its feeds, or with its sign bit takes from them |
 | trim_out | 11 | 0.020 | uA of Iout | 1 1 1 2 4 7 13 25 32 32 | 2.360 | 74.340 | sources into out, or with its sign bit sinks from it |
 
 ## Mismatch calibration
@@ -436,18 +446,18 @@ The pair sets, with the measured sigma of a copy against its diode and the fit's
 | square law | IO at |Iin| = 5 uA against Iin^2/(2 IB) and the nonlinearity the law leaves, at most 1 % of full scale | 1.270 | ss_125 | missed |
 | gain over temperature | quadrant gains within 0.94 to 1.06 at -40 C and 125 C for every process | 1.052 | ff_m40 | met |
 | linear feedthrough | systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim | 3.051 | ss_125 | missed |
-| mismatch pairs | every matched device whose error reaches a squarer's Iin or out, listed | 123.334 | pfcy1 | met |
-| untrimmed mismatch | sigma with every trim at zero, printed | 0.637 | ff_m40 | met |
+| mismatch pairs | every matched device whose error reaches a squarer's Iin or out, listed | 130.328 | ni | met |
+| untrimmed mismatch | sigma with every trim at zero, printed | 0.635 | ff_m40 | met |
 | trims | every sample's setting within range, and no gap between codes at 3 sigma | 0.196 | trim_a | met |
-| trim residual | what the 27 C trim leaves at -40 and 125 C, printed | 487.587 | ff_m40 | met |
-| offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.326 | ff_m40 | missed |
-| nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 11.385 | ff_m40 | missed |
-| dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | 0.018 | fs_m40, b | met |
+| trim residual | what the 27 C trim leaves at -40 and 125 C, printed | 550.842 | ff_m40 | met |
+| offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.333 | ff_m40 | missed |
+| nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 9.908 | ff_m40 | missed |
+| dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | 0.078 | fs_m40, b | met |
 | poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 27.733 | ss_125, hb | missed |
-| loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 4.417 | ss_125, follower x1a | missed |
+| loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 63.221 | ss_125, follower x1a | met |
 | delay | difference of the output paths' delays within 0.3 ns at the ac bench's bias, every process at 125 C | 0.207 | fs_125 | met |
-| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 141.068 | Ix (uA) -5, Iy (uA) -5 | missed |
-| gate area | box estimated from footprints under 2500 um2 | 4255.573 | estimated box | missed |
+| supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 142.268 | Ix (uA) -5, Iy (uA) -5 | missed |
+| gate area | box estimated from footprints under 2500 um2 | 4398.244 | estimated box | missed |
 
 ### Headroom
 
@@ -586,7 +596,7 @@ Target: each loop pair on one source node, so the threshold shifts cancel exactl
 | sf_125 | -5 | 0.259 | 0.149 | 0.000 |
 | sf_125 | +0 | 0.259 | 0.259 | 0.000 |
 | sf_125 | +5 | 0.259 | 0.366 | 0.000 |
-| fs_m40 | -5 | 0.198 | 0.116 | 0.000 |
+| fs_m40 | -5 | 0.198 | 0.116 | 1.110e-13 |
 | fs_m40 | +0 | 0.198 | 0.198 | 0.000 |
 | fs_m40 | +5 | 0.198 | 0.278 | 0.000 |
 | fs_125 | -5 | 0.278 | 0.168 | 0.000 |
@@ -652,93 +662,93 @@ Target: systematic Iin error of each squarer and standing current at out, nonlin
 
 ### Mismatch pairs
 
-Target: every matched device whose error reaches a squarer's Iin or out, listed. Verdict: met, worst 123.334 at pfcy1.
+Target: every matched device whose error reaches a squarer's Iin or out, listed. Verdict: met, worst 130.328 at ni.
 
 | device | matched to | group | units x W/L | Iin a (nA) | Iin b (nA) | out (nA) |
 |---|---|---|---|---|---|---|
-| pfcy1 | pfy | input path | 2 x 4/0.5 | 0.000 | 61.640 | 123.334 |
-| mob | mdb | core | 1 x 2/1 | 0.000 | 0.000 | 123.090 |
-| pfcx1 | pfx | input path | 2 x 4/0.5 | 0.000 | 61.292 | 122.563 |
-| pfcy0 | pfy | input path | 2 x 4/0.5 | 58.951 | 0.000 | 117.946 |
-| ni | its copies | core | 1 x 2/1 | 0.000 | 0.000 | 115.981 |
-| pfcx0 | pfx | input path | 2 x 4/0.5 | 56.639 | 0.000 | 113.323 |
-| pf2b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 102.036 |
-| pf1b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 101.309 |
+| ni | its copies | core | 1 x 2/1 | 0.000 | 0.000 | 130.328 |
+| mob | mdb | core | 1 x 2/1 | 0.000 | 0.000 | 125.402 |
+| pfcx1 | pfx | input path | 2 x 4/0.5 | 0.000 | 62.171 | 124.415 |
+| pfcx0 | pfx | input path | 2 x 4/0.5 | 61.377 | 0.000 | 122.757 |
+| pfcy0 | pfy | input path | 2 x 4/0.5 | 59.986 | 0.000 | 120.020 |
+| pfcy1 | pfy | input path | 2 x 4/0.5 | 0.000 | 58.876 | 117.774 |
 | pf2a | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 99.894 |
+| pf2b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 98.126 |
+| pf1b | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 96.544 |
 | pf1a | mrp | core | 2 x 3/2 | 0.000 | 0.000 | 95.134 |
-| ndcx1 | ndx | input path | 1 x 1/1 | 0.000 | 46.917 | 93.835 |
-| mncy1 | mnpy | input path | 1 x 1/1 | 0.000 | 46.796 | 93.600 |
-| moa | mda | core | 2 x 2/1 | 0.000 | 0.000 | 90.251 |
-| mpcy0 | mpny | input path | 1 x 4/0.5 | 44.462 | 0.000 | 88.944 |
-| mncx1 | mnpx | input path | 1 x 1/1 | 0.000 | 44.355 | 88.725 |
-| mncy0 | mnpy | input path | 1 x 1/1 | 43.973 | 0.000 | 87.956 |
-| ndcy0 | ndy | input path | 1 x 1/1 | 43.852 | 0.000 | 87.708 |
-| mpcx0 | mpnx | input path | 1 x 4/0.5 | 43.630 | 0.000 | 87.293 |
-| ndcx0 | ndx | input path | 1 x 1/1 | 43.187 | 0.000 | 86.353 |
-| ndcy1 | ndy | input path | 1 x 1/1 | 0.000 | 42.650 | 85.288 |
-| mpcx1 | mpnx | input path | 1 x 4/0.5 | 0.000 | 42.413 | 84.826 |
-| nic | ni | core | 2 x 2/1 | 0.000 | 0.000 | 83.564 |
-| mncx0 | mnpx | input path | 1 x 1/1 | 41.713 | 0.000 | 83.448 |
-| mpcy1 | mpny | input path | 1 x 4/0.5 | 0.000 | 40.560 | 81.107 |
+| mncy0 | mnpy | input path | 1 x 1/1 | 46.796 | 0.000 | 93.600 |
+| ndcy1 | ndy | input path | 1 x 1/1 | 0.000 | 46.039 | 92.027 |
+| ndcx1 | ndx | input path | 1 x 1/1 | 0.000 | 45.622 | 91.258 |
+| mncx1 | mnpx | input path | 1 x 1/1 | 0.000 | 44.774 | 89.583 |
+| ndcy0 | ndy | input path | 1 x 1/1 | 44.767 | 0.000 | 89.566 |
+| mncy1 | mnpy | input path | 1 x 1/1 | 0.000 | 44.751 | 89.458 |
+| mncx0 | mnpx | input path | 1 x 1/1 | 44.355 | 0.000 | 88.725 |
+| ndcx0 | ndx | input path | 1 x 1/1 | 43.915 | 0.000 | 87.851 |
+| mpcx1 | mpnx | input path | 1 x 4/0.5 | 0.000 | 43.422 | 86.841 |
+| moa | mda | core | 2 x 2/1 | 0.000 | 0.000 | 85.058 |
+| mpcx0 | mpnx | input path | 1 x 4/0.5 | 42.413 | 0.000 | 84.826 |
+| nic | ni | core | 2 x 2/1 | 0.000 | 0.000 | 84.803 |
+| mpcy1 | mpny | input path | 1 x 4/0.5 | 0.000 | 41.096 | 82.210 |
+| mpcy0 | mpny | input path | 1 x 4/0.5 | 40.560 | 0.000 | 81.107 |
+| m2b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 74.868 |
 | m1a | loop a | core | 2 x 1/4 | 0.000 | 0.000 | 71.135 |
-| m2b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 69.243 |
-| m1b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 67.501 |
+| m1b | loop b | core | 2 x 1/4 | 0.000 | 0.000 | 70.910 |
 | m2a | loop a | core | 2 x 1/4 | 0.000 | 0.000 | 67.094 |
-| mcb | mdb | core | 1 x 2/1 | 0.000 | 32.438 | 64.876 |
-| pfdb | mrp | core | 3 x 3/2 | 0.000 | 32.389 | 64.771 |
-| pfha | mrp | core | 3 x 3/2 | 31.628 | 0.000 | 63.240 |
-| mdb | its copies | core | 1 x 2/1 | 0.000 | 31.573 | 63.125 |
-| pfhb | mrp | core | 3 x 3/2 | 0.000 | 31.343 | 62.687 |
-| mda | its copies | core | 1 x 2/1 | 31.099 | 0.000 | 62.179 |
-| pfda | mrp | core | 3 x 3/2 | 30.696 | 0.000 | 61.398 |
-| mca | mda | core | 1 x 2/1 | 29.509 | 0.000 | 59.041 |
-| m4b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 52.940 |
+| mca | mda | core | 1 x 2/1 | 32.284 | 0.000 | 64.618 |
+| mda | its copies | core | 1 x 2/1 | 31.867 | 0.000 | 63.692 |
+| pfdb | mrp | core | 3 x 3/2 | 0.000 | 31.502 | 63.007 |
+| mcb | mdb | core | 1 x 2/1 | 0.000 | 31.231 | 62.457 |
+| pfda | mrp | core | 3 x 3/2 | 30.975 | 0.000 | 61.947 |
+| pfhb | mrp | core | 3 x 3/2 | 0.000 | 30.776 | 61.543 |
+| pfha | mrp | core | 3 x 3/2 | 30.696 | 0.000 | 61.398 |
+| mdb | its copies | core | 1 x 2/1 | 0.000 | 30.692 | 61.386 |
 | m3a | loop a | core | 4 x 1/4 | 0.000 | 0.000 | 50.453 |
-| m3b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 50.141 |
+| m4b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 50.084 |
+| m3b | loop b | core | 4 x 1/4 | 0.000 | 0.000 | 48.625 |
 | m4a | loop a | core | 4 x 1/4 | 0.000 | 0.000 | 48.563 |
-| nwcy1 | mr | input path | 1 x 1/4 | 0.000 | 12.872 | 25.740 |
-| nwcx1 | mr | input path | 1 x 1/4 | 0.000 | 12.830 | 25.660 |
-| nwcy0 | mr | input path | 1 x 1/4 | 12.454 | 0.000 | 24.912 |
-| nwcx0 | mr | input path | 1 x 1/4 | 12.218 | 0.000 | 24.437 |
+| nwcx0 | mr | input path | 1 x 1/4 | 12.792 | 0.000 | 25.585 |
+| nwcy0 | mr | input path | 1 x 1/4 | 11.889 | 0.000 | 23.779 |
+| nwcx1 | mr | input path | 1 x 1/4 | 0.000 | 11.534 | 23.069 |
+| nwcy1 | mr | input path | 1 x 1/4 | 0.000 | 11.530 | 23.059 |
 | mr | its copies | core | 8 x 1/4 | 0.000 | 0.000 | 0.000 |
 | mrc | mr | core | 1 x 1/4 | 0.000 | 0.000 | 0.000 |
 | mrp | its copies | core | 1 x 3/2 | 0.000 | 0.000 | 0.000 |
-| nwx | mr | input path | 2 x 1/4 | 17.987 | 17.987 | 0.000 |
-| nwix | mr | input path | 1 x 1/4 | 12.704 | 12.704 | 0.000 |
-| ndx | its copies | input path | 2 x 1/1 | 67.915 | 67.915 | 0.000 |
-| ndix | ndx | input path | 1 x 1/1 | 44.727 | 44.727 | 0.000 |
-| pfx | its copies | input path | 4 x 4/0.5 | 82.164 | 82.164 | 0.000 |
-| pfix | pfx | input path | 2 x 4/0.5 | 61.664 | 61.664 | 0.000 |
-| mpnx | its copies | input path | 1 x 4/0.5 | 44.126 | 44.126 | 0.000 |
-| mnpx | its copies | input path | 1 x 1/1 | 44.479 | 44.479 | 0.000 |
-| nwy | mr | input path | 2 x 1/4 | 17.302 | 17.302 | 0.000 |
-| nwiy | mr | input path | 1 x 1/4 | 13.129 | 13.129 | 0.000 |
-| ndy | its copies | input path | 2 x 1/1 | 62.859 | 62.859 | 0.000 |
-| ndiy | ndy | input path | 1 x 1/1 | 44.487 | 44.487 | 0.000 |
-| pfy | its copies | input path | 4 x 4/0.5 | 90.383 | 90.383 | 0.000 |
-| pfiy | pfy | input path | 2 x 4/0.5 | 57.543 | 57.543 | 0.000 |
-| mpny | its copies | input path | 1 x 4/0.5 | 42.780 | 42.780 | 0.000 |
-| mnpy | its copies | input path | 1 x 1/1 | 41.717 | 41.717 | 0.000 |
+| nwx | mr | input path | 2 x 1/4 | 17.554 | 17.554 | 0.000 |
+| nwix | mr | input path | 1 x 1/4 | 12.732 | 12.732 | 0.000 |
+| ndx | its copies | input path | 2 x 1/1 | 61.423 | 61.423 | 0.000 |
+| ndix | ndx | input path | 1 x 1/1 | 45.692 | 45.692 | 0.000 |
+| pfx | its copies | input path | 4 x 4/0.5 | 85.364 | 85.364 | 0.000 |
+| pfix | pfx | input path | 2 x 4/0.5 | 60.026 | 60.026 | 0.000 |
+| mpnx | its copies | input path | 1 x 4/0.5 | 43.475 | 43.475 | 0.000 |
+| mnpx | its copies | input path | 1 x 1/1 | 43.942 | 43.942 | 0.000 |
+| nwy | mr | input path | 2 x 1/4 | 16.735 | 16.735 | 0.000 |
+| nwiy | mr | input path | 1 x 1/4 | 12.358 | 12.358 | 0.000 |
+| ndy | its copies | input path | 2 x 1/1 | 64.850 | 64.850 | 0.000 |
+| ndiy | ndy | input path | 1 x 1/1 | 42.639 | 42.639 | 0.000 |
+| pfy | its copies | input path | 4 x 4/0.5 | 84.905 | 84.905 | 0.000 |
+| pfiy | pfy | input path | 2 x 4/0.5 | 56.299 | 56.299 | 0.000 |
+| mpny | its copies | input path | 1 x 4/0.5 | 44.418 | 44.418 | 0.000 |
+| mnpy | its copies | input path | 1 x 1/1 | 46.153 | 46.153 | 0.000 |
 
-Sigma at tt_27 and zero input of each device's own draw, from 400 samples; the rows add in power to 255 nA and 258 nA at the Iin of a and b and 544 nA at out. A row of zero at out is a device whose error cancels between the squarers at zero input and shows only with signal.
+Sigma at tt_27 and zero input of each device's own draw, from 400 samples; the rows add in power to 255 nA and 255 nA at the Iin of a and b and 548 nA at out. A row of zero at out is a device whose error cancels between the squarers at zero input and shows only with signal.
 
 ### Untrimmed mismatch
 
-Target: sigma with every trim at zero, printed. Verdict: met, worst 0.637 at ff_m40.
+Target: sigma with every trim at zero, printed. Verdict: met, worst 0.635 at ff_m40.
 
 | corner | Iout at zero (uA) | Iin error a (uA) | Iin error b (uA) | x copies a - b (%) | y copies a - b (%) | squarers a / b (%) |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.532 | 0.258 | 0.266 | 3.184 | 3.457 | 12.031 |
-| tt_m40 | 0.630 | 0.311 | 0.321 | 3.804 | 4.130 | 14.155 |
-| tt_125 | 0.446 | 0.215 | 0.222 | 2.653 | 2.878 | 10.016 |
-| ss_m40 | 0.624 | 0.309 | 0.318 | 3.733 | 4.054 | 13.998 |
-| ss_125 | 0.441 | 0.213 | 0.220 | 2.607 | 2.829 | 9.921 |
-| ff_m40 | 0.637 | 0.314 | 0.324 | 3.873 | 4.203 | 14.308 |
-| ff_125 | 0.451 | 0.217 | 0.223 | 2.698 | 2.925 | 10.108 |
-| sf_m40 | 0.630 | 0.311 | 0.321 | 3.805 | 4.131 | 14.141 |
-| sf_125 | 0.446 | 0.215 | 0.221 | 2.653 | 2.878 | 10.003 |
-| fs_m40 | 0.630 | 0.311 | 0.321 | 3.801 | 4.126 | 14.161 |
-| fs_125 | 0.446 | 0.215 | 0.222 | 2.652 | 2.876 | 10.024 |
+| tt_27 | 0.529 | 0.262 | 0.264 | 3.509 | 3.562 | 12.392 |
+| tt_m40 | 0.629 | 0.316 | 0.318 | 4.195 | 4.254 | 14.475 |
+| tt_125 | 0.444 | 0.219 | 0.221 | 2.924 | 2.968 | 10.376 |
+| ss_m40 | 0.622 | 0.314 | 0.315 | 4.116 | 4.175 | 14.321 |
+| ss_125 | 0.439 | 0.217 | 0.219 | 2.873 | 2.917 | 10.280 |
+| ff_m40 | 0.635 | 0.319 | 0.321 | 4.271 | 4.330 | 14.626 |
+| ff_125 | 0.448 | 0.221 | 0.223 | 2.973 | 3.017 | 10.470 |
+| sf_m40 | 0.628 | 0.316 | 0.318 | 4.195 | 4.254 | 14.463 |
+| sf_125 | 0.443 | 0.219 | 0.221 | 2.924 | 2.968 | 10.366 |
+| fs_m40 | 0.629 | 0.316 | 0.318 | 4.191 | 4.250 | 14.479 |
+| fs_125 | 0.444 | 0.219 | 0.221 | 2.922 | 2.966 | 10.383 |
 
 The copies' gain is the slope of a squarer's Iin error over the full input swing of one pin; the squarers' gain mismatch is the ratio of their loop biases with the output copies; 400 samples.
 
@@ -748,102 +758,102 @@ Target: every sample's setting within range, and no gap between codes at 3 sigma
 
 | trim | quantity | error sigma | range (mean + 4 sigma) | step | bits | fine units | coarse units | full current (uA) | least margin (steps) | runs out of range |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trim_a | uA of squarer a's Iin | 0.397 | 1.602 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
-| trim_b | uA of squarer b's Iin | 0.391 | 1.571 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
-| trim_bal | uA of squarer b's loop bias | 0.540 | 2.258 | 0.005 | 13 | 54 | 25 | 6.810 | 0.196 | 0 |
-| trim_out | uA of Iout | 0.536 | 2.174 | 0.020 | 11 | 54 | 4 | 2.360 | 0.196 | 0 |
+| trim_a | uA of squarer a's Iin | 0.387 | 1.591 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
+| trim_b | uA of squarer b's Iin | 0.387 | 1.582 | 0.005 | 13 | 54 | 17 | 1.630 | 0.196 | 0 |
+| trim_bal | uA of squarer b's loop bias | 0.594 | 2.472 | 0.005 | 14 | 54 | 28 | 7.530 | 0.196 | 0 |
+| trim_out | uA of Iout | 0.534 | 2.193 | 0.020 | 11 | 54 | 4 | 2.360 | 0.196 | 0 |
 
-A fine unit is one step, a coarse unit 16 steps; bit weights, fine units first, trim_a 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_b 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_bal 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 192; trim_out 1, 1, 1, 2, 4, 7, 13, 25, 32, 32.
+A fine unit is one step, a coarse unit 16 steps; bit weights, fine units first, trim_a 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_b 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 64; trim_bal 1, 1, 1, 2, 4, 7, 13, 25, 32, 64, 112, 208, 32; trim_out 1, 1, 1, 2, 4, 7, 13, 25, 32, 32.
 
 The range is the mean and four sigma of the setting the search finds at 27 C, worst process; runs out of range count the 20 samples at each process's trim corner.
 
 ### Trim residual
 
-Target: what the 27 C trim leaves at -40 and 125 C, printed. Verdict: met, worst 487.587 at ff_m40.
+Target: what the 27 C trim leaves at -40 and 125 C, printed. Verdict: met, worst 550.842 at ff_m40.
 
 | corner | drift of Iin a (nA) | drift of Iin b (nA) | copy error at the edges (nA) | half step (nA) | DAC drift (nA) |
 |---|---|---|---|---|---|
-| tt_m40 | 270.287 | 252.368 | 477.559 | 2.500 | 24.063 |
-| tt_125 | 275.729 | 258.249 | 335.596 | 2.500 | 20.610 |
-| ss_m40 | 265.547 | 248.126 | 467.125 | 2.500 | 24.063 |
-| ss_125 | 270.007 | 253.002 | 328.613 | 2.500 | 20.610 |
-| ff_m40 | 274.930 | 256.532 | 487.587 | 2.500 | 24.153 |
-| ff_125 | 280.555 | 263.295 | 342.324 | 2.500 | 20.688 |
-| sf_m40 | 270.307 | 252.503 | 477.628 | 2.500 | 24.063 |
-| sf_125 | 275.687 | 258.361 | 335.734 | 2.500 | 20.610 |
-| fs_m40 | 269.964 | 252.231 | 477.078 | 2.500 | 24.063 |
-| fs_125 | 275.482 | 258.106 | 335.259 | 2.500 | 20.610 |
+| tt_m40 | 260.790 | 267.097 | 544.177 | 2.500 | 26.519 |
+| tt_125 | 264.353 | 267.963 | 382.986 | 2.500 | 22.989 |
+| ss_m40 | 256.518 | 262.463 | 537.273 | 2.500 | 24.847 |
+| ss_125 | 258.952 | 262.923 | 379.097 | 2.500 | 21.537 |
+| ff_m40 | 265.217 | 271.369 | 550.842 | 2.500 | 26.858 |
+| ff_125 | 269.381 | 273.057 | 386.624 | 2.500 | 23.283 |
+| sf_m40 | 260.795 | 267.075 | 544.047 | 2.500 | 26.519 |
+| sf_125 | 264.326 | 267.921 | 382.421 | 2.500 | 22.989 |
+| fs_m40 | 260.531 | 266.828 | 543.952 | 2.500 | 26.519 |
+| fs_125 | 264.123 | 267.710 | 383.321 | 2.500 | 22.989 |
 
 The drift is the sigma of each Iin error at zero input with the codes found at 27 C (400 samples); the search nulls the odd part at the grid's edges, so this holds the copies' error that varies with signal as well. The copy error at the edges is the largest change of an Iin error from zero input to a search point, worst of 20 samples, and the DAC drift the largest change of an input trim's value from 27 C.
 
 ### Offset
 
-Target: mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA. Verdict: missed, worst 0.326 at ff_m40.
+Target: mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA. Verdict: missed, worst 0.333 at ff_m40.
 
 | corner | mean (uA) | sigma (uA) | mean - 3 sigma (uA) | mean + 3 sigma (uA) | worst (uA) |
 |---|---|---|---|---|---|
-| tt_27 | 2.235e-04 | 0.006 | -0.017 | 0.018 | 0.018 |
-| tt_m40 | 0.005 | 0.106 | -0.312 | 0.323 | 0.323 |
-| tt_125 | -0.006 | 0.090 | -0.275 | 0.264 | 0.275 |
-| ss_m40 | 0.004 | 0.105 | -0.310 | 0.319 | 0.319 |
-| ss_125 | -0.005 | 0.089 | -0.271 | 0.261 | 0.271 |
-| ff_m40 | 0.005 | 0.107 | -0.316 | 0.326 | 0.326 |
-| ff_125 | -0.008 | 0.090 | -0.278 | 0.263 | 0.278 |
-| sf_m40 | 0.005 | 0.106 | -0.313 | 0.323 | 0.323 |
-| sf_125 | -0.006 | 0.090 | -0.275 | 0.263 | 0.275 |
-| fs_m40 | 0.005 | 0.105 | -0.310 | 0.320 | 0.320 |
-| fs_125 | -0.006 | 0.090 | -0.277 | 0.266 | 0.277 |
+| tt_27 | -1.126e-04 | 0.006 | -0.019 | 0.018 | 0.019 |
+| tt_m40 | 2.591e-04 | 0.109 | -0.327 | 0.327 | 0.327 |
+| tt_125 | -0.002 | 0.092 | -0.277 | 0.274 | 0.277 |
+| ss_m40 | -0.001 | 0.108 | -0.326 | 0.324 | 0.326 |
+| ss_125 | -1.328e-04 | 0.091 | -0.273 | 0.273 | 0.273 |
+| ff_m40 | 0.001 | 0.111 | -0.331 | 0.333 | 0.333 |
+| ff_125 | -0.003 | 0.092 | -0.279 | 0.274 | 0.279 |
+| sf_m40 | 4.440e-04 | 0.109 | -0.326 | 0.327 | 0.327 |
+| sf_125 | -0.002 | 0.092 | -0.277 | 0.273 | 0.277 |
+| fs_m40 | -2.822e-05 | 0.109 | -0.328 | 0.328 | 0.328 |
+| fs_125 | -0.002 | 0.092 | -0.277 | 0.273 | 0.277 |
 
 400 samples, each trimmed at its process's 27 C corner with quantized codes and measured with the DAC's own drift; the systematic offset of the hand model is included.
 
 ### Nonlinearity over mismatch
 
-Target: worst of 20 samples at every corner at most 1.6 %. Verdict: missed, worst 11.385 at ff_m40.
+Target: worst of 20 samples at every corner at most 1.6 %. Verdict: missed, worst 9.908 at ff_m40.
 
 | corner | core systematic (%) | core random (%) | input path (%) | DAC steps (%) | sum of shares (%) | all together (%) | median (%) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 0.804 | 4.262 | 3.523 | 0.125 | 8.714 | 6.699 | 3.129 |
-| tt_m40 | 0.545 | 5.291 | 10.231 | 0.125 | 16.192 | 11.057 | 4.028 |
-| tt_125 | 1.153 | 4.960 | 9.309 | 0.125 | 15.547 | 9.718 | 4.811 |
-| ss_m40 | 0.603 | 5.227 | 10.059 | 0.125 | 16.014 | 10.732 | 3.962 |
-| ss_125 | 1.355 | 4.849 | 9.111 | 0.125 | 15.441 | 9.864 | 4.888 |
-| ff_m40 | 0.487 | 5.356 | 10.393 | 0.125 | 16.362 | 11.385 | 4.131 |
-| ff_125 | 0.959 | 5.070 | 9.497 | 0.125 | 15.652 | 9.611 | 4.917 |
-| sf_m40 | 0.533 | 5.289 | 10.237 | 0.125 | 16.184 | 11.093 | 4.075 |
-| sf_125 | 1.116 | 4.949 | 9.306 | 0.125 | 15.496 | 9.689 | 4.814 |
-| fs_m40 | 0.559 | 5.289 | 10.212 | 0.125 | 16.185 | 10.937 | 4.039 |
-| fs_125 | 1.192 | 4.967 | 9.301 | 0.125 | 15.584 | 9.863 | 4.813 |
+| tt_27 | 0.804 | 2.681 | 3.057 | 0.125 | 6.667 | 4.799 | 2.484 |
+| tt_m40 | 0.545 | 3.970 | 9.364 | 0.125 | 14.003 | 9.835 | 5.541 |
+| tt_125 | 1.153 | 4.866 | 6.842 | 0.125 | 12.986 | 6.653 | 4.271 |
+| ss_m40 | 0.603 | 3.912 | 9.122 | 0.125 | 13.763 | 9.562 | 5.538 |
+| ss_125 | 1.355 | 4.767 | 6.682 | 0.125 | 12.928 | 6.886 | 4.387 |
+| ff_m40 | 0.487 | 4.027 | 9.593 | 0.125 | 14.232 | 9.908 | 5.759 |
+| ff_125 | 0.959 | 4.964 | 6.995 | 0.125 | 13.043 | 6.409 | 4.259 |
+| sf_m40 | 0.533 | 3.967 | 9.353 | 0.125 | 13.978 | 9.782 | 5.564 |
+| sf_125 | 1.116 | 4.862 | 6.838 | 0.125 | 12.942 | 6.591 | 4.214 |
+| fs_m40 | 0.559 | 3.970 | 9.364 | 0.125 | 14.017 | 9.831 | 5.526 |
+| fs_125 | 1.192 | 4.868 | 6.838 | 0.125 | 13.022 | 6.687 | 4.325 |
 
 Each share is the worst sample of that error alone, trimmed at 27 C with exact settings and measured at the corner; all together adds the quantized codes and the DACs' drift. The worst over the corners is the worst of 220 runs.
 
 ### Dead zone
 
-Target: each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma. Verdict: met, worst 0.018 at fs_m40, b.
+Target: each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma. Verdict: met, worst 0.078 at fs_m40, b.
 
 | corner | squarer | standing (uA) | systematic (uA) | random mean - 3 sigma (uA) | DACs at 3 sigma (uA) | least output (uA) |
 |---|---|---|---|---|---|---|
-| tt_27 | a | 1.250 | 5.483e-04 | -0.691 | 0.133 | 0.427 |
-| tt_27 | b | 1.250 | 5.483e-04 | -0.741 | 0.310 | 0.199 |
-| tt_m40 | a | 1.250 | -0.031 | -0.831 | 0.133 | 0.255 |
-| tt_m40 | b | 1.250 | -0.031 | -0.886 | 0.310 | 0.024 |
-| tt_125 | a | 1.250 | 0.053 | -0.575 | 0.133 | 0.595 |
-| tt_125 | b | 1.250 | 0.053 | -0.621 | 0.310 | 0.372 |
-| ss_m40 | a | 1.250 | -0.044 | -0.823 | 0.133 | 0.250 |
-| ss_m40 | b | 1.250 | -0.044 | -0.876 | 0.310 | 0.020 |
-| ss_125 | a | 1.250 | 0.037 | -0.569 | 0.133 | 0.584 |
-| ss_125 | b | 1.250 | 0.037 | -0.614 | 0.310 | 0.363 |
-| ff_m40 | a | 1.250 | -0.019 | -0.838 | 0.133 | 0.260 |
-| ff_m40 | b | 1.250 | -0.019 | -0.895 | 0.310 | 0.027 |
-| ff_125 | a | 1.250 | 0.068 | -0.580 | 0.133 | 0.604 |
-| ff_125 | b | 1.250 | 0.068 | -0.627 | 0.310 | 0.380 |
-| sf_m40 | a | 1.250 | -0.025 | -0.830 | 0.133 | 0.261 |
-| sf_m40 | b | 1.250 | -0.025 | -0.885 | 0.310 | 0.029 |
-| sf_125 | a | 1.250 | 0.060 | -0.575 | 0.133 | 0.602 |
-| sf_125 | b | 1.250 | 0.060 | -0.621 | 0.310 | 0.379 |
-| fs_m40 | a | 1.250 | -0.036 | -0.831 | 0.133 | 0.249 |
-| fs_m40 | b | 1.250 | -0.036 | -0.885 | 0.310 | 0.018 |
-| fs_125 | a | 1.250 | 0.046 | -0.575 | 0.133 | 0.588 |
-| fs_125 | b | 1.250 | 0.046 | -0.621 | 0.310 | 0.366 |
+| tt_27 | a | 1.250 | 5.483e-04 | -0.659 | 0.133 | 0.458 |
+| tt_27 | b | 1.250 | 5.483e-04 | -0.676 | 0.325 | 0.250 |
+| tt_m40 | a | 1.250 | -0.031 | -0.789 | 0.133 | 0.297 |
+| tt_m40 | b | 1.250 | -0.031 | -0.811 | 0.325 | 0.084 |
+| tt_125 | a | 1.250 | 0.053 | -0.552 | 0.133 | 0.618 |
+| tt_125 | b | 1.250 | 0.053 | -0.565 | 0.325 | 0.414 |
+| ss_m40 | a | 1.250 | -0.044 | -0.781 | 0.133 | 0.292 |
+| ss_m40 | b | 1.250 | -0.044 | -0.803 | 0.325 | 0.079 |
+| ss_125 | a | 1.250 | 0.037 | -0.546 | 0.133 | 0.608 |
+| ss_125 | b | 1.250 | 0.037 | -0.559 | 0.325 | 0.404 |
+| ff_m40 | a | 1.250 | -0.019 | -0.797 | 0.133 | 0.301 |
+| ff_m40 | b | 1.250 | -0.019 | -0.818 | 0.325 | 0.088 |
+| ff_125 | a | 1.250 | 0.068 | -0.558 | 0.133 | 0.627 |
+| ff_125 | b | 1.250 | 0.068 | -0.570 | 0.325 | 0.423 |
+| sf_m40 | a | 1.250 | -0.025 | -0.789 | 0.133 | 0.302 |
+| sf_m40 | b | 1.250 | -0.025 | -0.810 | 0.325 | 0.090 |
+| sf_125 | a | 1.250 | 0.060 | -0.552 | 0.133 | 0.625 |
+| sf_125 | b | 1.250 | 0.060 | -0.565 | 0.325 | 0.421 |
+| fs_m40 | a | 1.250 | -0.036 | -0.789 | 0.133 | 0.291 |
+| fs_m40 | b | 1.250 | -0.036 | -0.811 | 0.325 | 0.078 |
+| fs_125 | a | 1.250 | 0.046 | -0.552 | 0.133 | 0.611 |
+| fs_125 | b | 1.250 | 0.046 | -0.565 | 0.325 | 0.407 |
 
 400 samples with their codes from 27 C; each DAC's outputs are taken as matched to each other as its units are.
 
@@ -900,22 +910,22 @@ A node's pole is the conductance of the device that holds it over the gate, sour
 
 ### Loops
 
-Target: phase margin of every loop at least 60 degrees at ss_125 and sf_125. Verdict: missed, worst 4.417 at ss_125, follower x1a.
+Target: phase margin of every loop at least 60 degrees at ss_125 and sf_125. Verdict: met, worst 63.221 at ss_125, follower x1a.
 
 | corner | loop | dc gain | first pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
 | ss_125 | closure a | 0.601 | 47.330 | 180.000 |
-| ss_125 | follower x1a | 231.285 | 1.230 | 4.417 |
-| ss_125 | follower x2a | 176.501 | 1.230 | 8.867 |
+| ss_125 | follower x1a | 231.285 | 0.154 | 63.221 |
+| ss_125 | follower x2a | 176.501 | 0.154 | 64.171 |
 | ss_125 | closure b | 1.664 | 27.733 | 90.298 |
-| ss_125 | follower x1b | 176.501 | 1.230 | 8.867 |
-| ss_125 | follower x2b | 231.285 | 1.230 | 4.417 |
+| ss_125 | follower x1b | 176.501 | 0.154 | 64.171 |
+| ss_125 | follower x2b | 231.285 | 0.154 | 63.221 |
 | sf_125 | closure a | 0.594 | 49.298 | 180.000 |
-| sf_125 | follower x1a | 240.261 | 1.184 | 4.806 |
-| sf_125 | follower x2a | 184.617 | 1.184 | 8.975 |
+| sf_125 | follower x1a | 240.261 | 0.149 | 63.822 |
+| sf_125 | follower x2a | 184.617 | 0.149 | 64.516 |
 | sf_125 | closure b | 1.685 | 28.529 | 89.339 |
-| sf_125 | follower x1b | 184.617 | 1.184 | 8.975 |
-| sf_125 | follower x2b | 240.261 | 1.184 | 4.806 |
+| sf_125 | follower x1b | 184.617 | 0.149 | 64.516 |
+| sf_125 | follower x2b | 240.261 | 0.149 | 63.822 |
 
 A follower loop has its dominant pole on the follower's drain, set by the output conductance of the follower and its feed; the level shift and the follower's source node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2.
 
@@ -935,31 +945,32 @@ Each squarer's output carries a part in phase with Ix that cancels at out only w
 
 ### Supply
 
-Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: missed, worst 141.068 at Ix (uA) -5, Iy (uA) -5.
+Target: every branch from vdd summed at the worst grid point under 135 uA, every trim at full current. Verdict: missed, worst 142.268 at Ix (uA) -5, Iy (uA) -5.
 
 | Ix (uA) | Iy (uA) | total (uA) |
 |---|---|---|
-| -5.000 | -5.000 | 141.068 |
+| -5.000 | -5.000 | 142.268 |
 
-Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 1.63, trim_b 1.63, trim_bal 6.81, trim_out 2.36, tr 1.25, trf 0.0781, tap 3.26, tbp 3.26, tbalp 4.54.
+Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1.25, pcn 1.25, pci 1.25, mvcq 1.25, mbp 1.25, mvck 1.25, mrp 1.25, pf1a 2.5, pf2a 2.5, m7a 2.5, m8a 2.5, pfha 3.75, pfda 3.75, mda 2.5, mca 2.5, pf1b 2.5, pf2b 2.5, m7b 2.5, m8b 2.5, pfhb 3.75, pfdb 3.75, mdb 1.25, mcb 1.25, moa 5, mob 1.25, pqx 1.25, pfx 8.12, pfix 4.06, pfcx 8.12, mpnx 0.313, mpcx 0.625, pqy 1.25, pfy 8.12, pfiy 4.06, pfcy 8.12, mpny 0.313, mpcy 0.625, trim_a 1.63, trim_b 1.63, trim_bal 7.53, trim_out 2.36, tr 1.25, trf 0.0781, tap 3.26, tbp 3.26, tbalp 5.02.
 
 ### Gate area
 
-Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4255.573 at estimated box.
+Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4398.244 at estimated box.
 
 | group | gate area (um2) | footprints (um2) |
 |---|---|---|
 | bias | 94.120 | 181.122 |
 | cascode | 97.000 | 311.659 |
+| compensation | 144.000 | 172.922 |
 | dc | 234.000 | 429.376 |
 | follower | 48.000 | 108.558 |
 | loop | 96.000 | 172.574 |
 | signal | 99.000 | 302.220 |
-| trim | 559.440 | 1260.614 |
-| all | 1227.560 | 2766.122 |
-| estimated box |  | 4255.573 |
+| trim | 571.158 | 1180.428 |
+| all | 1383.278 | 2858.858 |
+| estimated box |  | 4398.244 |
 
-Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.70 of the 2500 um2 row and 2.84 of the 1500 um2 stretch row.
+Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.76 of the 2500 um2 row and 2.93 of the 1500 um2 stretch row.
 
 ## Checks against ngspice
 
@@ -973,20 +984,20 @@ Each attempt below changes the chosen sizes in one way and runs every ledger aga
 
 | attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | mismatch pairs | untrimmed mismatch | trims | trim residual | offset | nonlinearity over mismatch | dead zone | poles | loops | delay | supply | gate area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.334 * | 0.637 * | 0.196 * | 487.587 * | 0.326 | 11.385 | 0.018 * | 27.733 | 4.417 | 0.207 * | 141.068 | 4255.573 |
-| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 123.334 * | 0.637 * | 0.196 * | 487.574 * | 0.328 | 11.147 | 0.019 * | 29.186 | 4.122 | 0.207 * | 141.068 | 4249.976 |
-| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 145.230 * | 0.754 * | 0.196 * | 488.932 * | 0.373 | 11.423 | -0.082 | 29.672 | 16.538 | 0.207 * | 142.188 | 4205.957 |
-| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 124.527 * | 0.653 * | 0.196 * | 436.836 * | 0.341 | 12.464 | 0.035 * | 27.733 | 4.417 | 0.876 | 141.868 | 4296.899 |
-| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.528 * | 0.196 * | 269.961 * | 0.253 * | 6.702 | 0.266 * | 10.915 | 4.417 | 0.207 * | 136.508 | 4295.131 |
-| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 123.334 * | 0.637 * | 0.196 * | 487.587 * | 0.326 | 11.385 | 0.018 * | 27.733 | 17.461 | 0.207 * | 141.068 | 4240.366 |
-| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 123.090 * | 0.556 * | 0.196 * | 324.192 * | 0.272 * | 7.908 | 0.203 * | 17.532 | 4.417 | 0.207 * | 137.468 | 4241.749 |
-| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 123.334 * | 0.600 * | 0.196 * | 468.044 * | 0.310 * | 11.576 | 0.101 * | 12.143 | 4.417 | 2.295 | 136.268 | 4184.687 |
-| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 102.036 * | 0.478 * | 0.196 * | 248.806 * | 0.238 * | 6.045 | 0.364 * | 10.915 | 4.417 | 2.295 | 131.308 * | 4238.568 |
-| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 102.036 * | 0.406 * | 0.196 * | 102.216 * | 0.188 * | 3.063 | 0.559 * | 5.066 | 4.417 | 5.453 | 126.588 * | 4518.404 |
+| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.908 | 0.078 * | 27.733 | 63.221 * | 0.207 * | 142.268 | 4398.244 |
+| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 130.328 * | 0.637 * | 0.196 * | 550.804 * | 0.332 | 10.115 | 0.077 * | 29.186 | 63.450 * | 0.207 * | 142.268 | 4384.034 |
+| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 153.227 * | 0.736 * | 0.196 * | 552.888 * | 0.370 | 10.931 | 0.005 * | 29.672 | 74.313 * | 0.207 * | 142.988 | 4301.584 |
+| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 125.402 * | 0.676 * | 0.196 * | 712.287 * | 0.348 | 10.101 | 0.126 * | 27.733 | 63.221 * | 0.876 | 141.468 | 4386.633 |
+| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.521 * | 0.196 * | 341.020 * | 0.250 * | 6.021 | 0.307 * | 10.915 | 63.221 * | 0.207 * | 137.708 | 4482.316 |
+| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.909 | 0.078 * | 27.733 | 69.205 * | 0.207 * | 142.268 | 4378.600 |
+| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.551 * | 0.196 * | 412.840 * | 0.268 * | 6.263 | 0.246 * | 17.532 | 63.221 * | 0.207 * | 138.668 | 4409.130 |
+| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 124.415 * | 0.591 * | 0.196 * | 514.888 * | 0.306 * | 9.502 | 0.160 * | 12.143 | 63.221 * | 2.295 | 136.668 | 4333.266 |
+| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 99.894 * | 0.462 * | 0.196 * | 306.398 * | 0.228 * | 4.550 | 0.404 * | 10.915 | 63.221 * | 2.295 | 131.708 * | 4424.165 |
+| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 99.894 * | 0.377 * | 0.196 * | 120.940 * | 0.179 * | 2.788 | 0.599 * | 5.066 | 63.221 * | 5.453 | 126.588 * | 4733.121 |
 
 ## Budget of the nonlinearity over mismatch
 
-The budget does not close. With the chosen sizes the worst of 220 runs is 11.39 % at ff_m40, against 1.6 %. There the core's systematic share is 0.49 %, its random share 5.36 % and the input path's 10.39 %, so the random parts are cut first. Both grow with the copies' mismatch and not with any constant that a trim can null: a copy's error changes with its current, which in the class-AB stage swings from its quiescent to several times it, and the error of the closure copy multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches 488 nA of Iin at ff_m40, and each 10 nA of Iin error is 0.4 % of full scale at half scale. The best attempt, longer input units and closure mirrors, brings the worst run to 3.06 % at ss_125, and its poles ledger shows the cost. No attempt reaches the budget, and the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the closure units that of d3.
+The budget does not close. With the chosen sizes the worst of 220 runs is 9.91 % at ff_m40, against 1.6 %. There the core's systematic share is 0.49 %, its random share 4.03 % and the input path's 9.59 %, so the random parts are cut first. Both grow with the copies' mismatch and not with any constant that a trim can null: a copy's error changes with its current, which in the class-AB stage swings from its quiescent to several times it, and the error of the closure copy multiplies IO, which leaves a cubic term. The copy error at the grid's edges reaches 551 nA of Iin at ff_m40, and each 10 nA of Iin error is 0.4 % of full scale at half scale. The best attempt, longer input units and closure mirrors, brings the worst run to 2.79 % at ss_125, and its poles ledger shows the cost. No attempt reaches the budget, and the chosen sizes keep the bandwidth, since the input units set the pole of the pins and the closure units that of d3.
 
 ## Misses
 
@@ -996,9 +1007,8 @@ These ledgers miss their targets with the topology and sizes above. They stay mi
 - inversion: worst 2.993 at ff_125, m3a (inversion coefficient of every loop device at least 4 at its smallest current, 1.25 uA)
 - square law: worst 1.270 at ss_125 (IO at |Iin| = 5 uA against Iin^2/(2 IB) and the nonlinearity the law leaves, at most 1 % of full scale)
 - linear feedthrough: worst 3.051 at ss_125 (systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim)
-- offset: worst 0.326 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
-- nonlinearity over mismatch: worst 11.385 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
+- offset: worst 0.333 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
+- nonlinearity over mismatch: worst 9.908 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
 - poles: worst 27.733 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
-- loops: worst 4.417 at ss_125, follower x1a (phase margin of every loop at least 60 degrees at ss_125 and sf_125)
-- supply: worst 141.068 at Ix (uA) -5, Iy (uA) -5 (every branch from vdd summed at the worst grid point under 135 uA, every trim at full current)
-- gate area: worst 4255.573 at estimated box (box estimated from footprints under 2500 um2)
+- supply: worst 142.268 at Ix (uA) -5, Iy (uA) -5 (every branch from vdd summed at the worst grid point under 135 uA, every trim at full current)
+- gate area: worst 4398.244 at estimated box (box estimated from footprints under 2500 um2)
