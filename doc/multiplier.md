@@ -1,12 +1,12 @@
 # Multiplier on the schematic
 
-The multiplier of `xschem/multiplier.sch` holds the core of the hand analysis at the sizes of `design/multiplier/sizing.toml` and four trim DACs of 13, 13, 14 and 11 bits (sign bit included), 768 transistors in all. Every trim sums its set bits at one node, and a sign bit sends the sum into one of two nfet diodes. trim_a and trim_b add that current to h of their squarer and take the same from d3 (or the reverse), trim_bal adds to or takes from squarer b's loop bias and both its feeds, and trim_out sources into out or sinks from it. A steering DAC about a fixed half, as first drawn, left a floating tap at every bit that ngspice could not follow from one code to the next, and its fixed half shortened the dead-zone margin; with signed input trims the hand analysis's dead-zone ledger is met (18 nA at fs_m40).
+The multiplier of `xschem/multiplier.sch` holds the core of the hand analysis at the sizes of `design/multiplier/sizing.toml` and four trim DACs of 13, 13, 14 and 11 bits (sign bit included), 768 transistors in all. Every trim sums its set bits at one node, and a sign bit sends the sum into one of two nfet diodes. trim_a and trim_b add that current to h of their squarer and take the same from d3 (or the reverse), trim_bal adds to or takes from squarer b's loop bias and both its feeds, and trim_out sources into out or sinks from it. A steering DAC about a fixed half, as first drawn, left a floating tap at every bit that ngspice could not follow from one code to the next, and its fixed half shortened the dead-zone margin; with signed input trims the hand analysis's dead-zone ledger is met (78 nA at fs_m40).
 
 Each squarer follower (M1, M2) is held by a flipped voltage follower whose loop has its dominant pole at the follower's drain. An nfet gate capacitor of 6 x 6 um in inversion (C1, C2, gate at d1 or d2, source and drain at vss) sits at each of those drains. The hand analysis's loop ledger sizes it for 63 degrees of phase margin at ss_125. Without it the loop's crossing lay above the level shift's pole, and the block oscillated (see Damping).
 
 ## Results
 
-The dc figures below are from the clean-clone CI run of commit 1ca86f7 (`signoff run signoff/multiplier.toml`, 2026-12-24 15:10, 2870 s on 8 cores shared with other runs). That schematic had no C1 and C2. Capacitors leave every operating point as it was, so the nominal dc rows hold for the present schematic, while its mismatch samples differ, because the kit draws each instance's mismatch in netlist order. The ac and thd figures are from `signoff sim signoff/multiplier.toml ac` and `thd` at all eleven corners on the present work tree. The hand analysis's figures are from `make analysis` on the present tree. ngspice's own `fourier` on the linearized record of the thd run at tt_27 with Iy = 5 uA gives 0.494 %, against 0.496 % from `lazcell.measure thd` on the same file.
+The dc figures below are from the clean-clone CI run of commit 1ca86f7 (`signoff run signoff/multiplier.toml`, 2026-12-24 15:10, 2870 s on 8 cores shared with other runs). That schematic had no C1 and C2, and its trim_bal DAC had 13 bits. The analysis run that added the capacitors also drew its mismatch anew and gave trim_bal a wider bit 11 and a 14th bit, which the codes of the nominal corners (17 to 20 steps) never set. Capacitors leave every operating point as it was, so the nominal dc rows hold for the present schematic, while its mismatch samples differ, because the kit draws each instance's mismatch in netlist order. The ac and thd figures are from `signoff sim signoff/multiplier.toml ac` and `thd` at all eleven corners on the present work tree. The hand analysis's figures are from `make analysis` on the present tree. ngspice's own `fourier` on the linearized record of the thd run at tt_27 with Iy = 5 uA gives 0.494 %, against 0.496 % from `lazcell.measure thd` on the same file.
 
 | row | schematic, trimmed | untrimmed | hand analysis | verdict |
 |---|---|---|---|---|
@@ -46,7 +46,17 @@ The differences over 20 % from the analysis and their likely causes:
 
 ## Offset over mismatch
 
-The offset bench is not in `signoff/multiplier.toml`, for the cost given under Cost of the search, so the locked offset row and the project's offset_untrimmed row have no figures from a sign-off of this tree yet.
+The offset bench is not in `signoff/multiplier.toml`, for the cost given under Cost of the search. It was run once on the tree of commit e5bbed0 by `signoff run --only spec` on a copy of the configuration that held only the offset bench and the two offset rows. That run was stopped when five of the eleven corners had all 40 samples, because the whole run would have outlasted the session. The figures below were computed from the 40 runs of each of those corners (their printed `offset_ua` and `offset_untrimmed_ua`), as the mean and three times the sample standard deviation.
+
+| corner | mean (uA) | sigma (uA) | mean - 3 sigma to mean + 3 sigma (uA) | trim_out out of range | untrimmed mean (uA) | untrimmed sigma (uA) | untrimmed, mean +- 3 sigma (uA) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | -0.009 | 0.171 | -0.52 to 0.50 | 11 of 40 | -0.085 | 0.496 | -1.57 to 1.40 |
+| tt_m40 | -0.022 | 0.244 | -0.75 to 0.71 | 11 of 40 | -0.105 | 0.576 | -1.83 to 1.62 |
+| tt_125 | 0.004 | 0.131 | -0.39 to 0.40 | 11 of 40 | -0.051 | 0.427 | -1.33 to 1.23 |
+| ss_m40 | -0.020 | 0.236 | -0.73 to 0.69 | 11 of 40 | -0.102 | 0.563 | -1.79 to 1.59 |
+| ss_125 | 0.006 | 0.126 | -0.37 to 0.38 | 11 of 40 | -0.060 | 0.420 | -1.32 to 1.20 |
+
+The locked row (within +-0.4 uA) is missed at tt_27, tt_m40 and ss_m40, and the untrimmed row by a factor of about 4. The hand analysis's offset ledger gives 0.333 uA at ff_m40 for the trimmed part. The spread comes almost entirely from the samples where trim_out ends at its full scale: the search nulls every other sample to a few nA at 27 C, and the cold corners add the drift of the untrimmed part. A least-squares fit over the 40 samples at tt_27 gives the nominal current of the trim_out code (its steps times 20 nA) as -3.3 times the untrimmed offset less 0.53 times the balance current that trim_bal found. Two things follow. The trim_out DAC seems to deliver about a third of its nominal step, so its range of 118 steps covers about 0.8 uA and not 2.36 uA, and the balance trim moves the output offset, which the plan's Trims section expected it to leave alone. Neither was traced to a device in this work.
 
 ## Damping
 
