@@ -6,16 +6,16 @@ Each squarer follower (M1, M2) is held by a flipped voltage follower whose loop 
 
 ## Results
 
-The dc figures below are from the clean-clone CI run of commit 1ca86f7 (`signoff run signoff/multiplier.toml`, 2026-12-24 15:10, 2870 s on 8 cores shared with other runs). That schematic had no C1 and C2, and its trim_bal DAC had 13 bits. The analysis run that added the capacitors also drew its mismatch anew and gave trim_bal a wider bit 11 and a 14th bit, which the codes of the nominal corners (17 to 20 steps) never set. Capacitors leave every operating point as it was, so the nominal dc rows hold for the present schematic, while its mismatch samples differ, because the kit draws each instance's mismatch in netlist order. The ac and thd figures are from `signoff sim signoff/multiplier.toml ac` and `thd` at all eleven corners on the present work tree. The hand analysis's figures are from `make analysis` on the present tree. ngspice's own `fourier` on the linearized record of the thd run at tt_27 with Iy = 5 uA gives 0.494 %, against 0.496 % from `lazcell.measure thd` on the same file.
+The dc, ac and thd figures below are from the clean-clone CI run of commit e5bbed0 (`signoff run signoff/multiplier.toml`, 2026-12-24 16:52, 4437 s for the spec check on 8 cores shared with the offset run below). The hand analysis's figures are from `make analysis` on the same tree. ngspice's own `fourier` on the linearized record of a thd run at tt_27 with Iy = 5 uA (`signoff sim` on the same tree) gives 0.494 %, against 0.496 % from `lazcell.measure thd` on the same file.
 
 | row | schematic, trimmed | untrimmed | hand analysis | verdict |
 |---|---|---|---|---|
-| nonlinearity (%) | 0.96 to 1.74 at eight corners; 2.38 at tt_125, 5.20 at ff_125, 7.55 at fs_125 | 1.84 to 6.76, worst fs_125 | 1.27 from the law alone at ss_125, 3.05 before trim | missed at three hot corners |
-| gain | 0.924 to 1.052, and 0.886 at fs_125 | | 0.986 to 1.052 | missed at fs_125 |
-| supply (uA) | 119.5 to 123.1 | | 142.3 with every trim at full current | met |
-| x feedthrough (%) | -0.10 to 0.62, and 2.85 at ff_125, 4.41 at fs_125 | | | stretch, missed hot |
-| y feedthrough (%) | 0.48 to 0.83 | | | stretch, met |
-| nonlinearity over 20 samples at tt_27 (%) | 0.95 to 4.43 | 3.30 to 44.5 | median 5.4 at the worst corner of the budget | stretch, missed |
+| nonlinearity (%) | 0.96 to 1.75 at eight corners; 2.40 at tt_125, 5.30 at ff_125, 7.71 at fs_125 | 1.84 to 6.92, worst fs_125 | 1.27 from the law alone at ss_125, 3.05 before trim | missed at three hot corners |
+| gain | 0.922 to 1.052, and 0.883 at fs_125 | | 0.986 to 1.052 | missed at fs_125 |
+| supply (uA) | 119.5 to 123.2 | | 142.3 with every trim at full current | met |
+| x feedthrough (%) | -0.10 to 0.62, and 2.85 at ff_125, 4.40 at fs_125 | | | stretch, missed hot |
+| y feedthrough (%) | 0.48 to 0.84 | | | stretch, met |
+| nonlinearity over 20 samples at tt_27 (%) | 1.18 to 4.30 | 9.34 to 44.7 | median 5.4 at the worst corner of the budget | stretch, missed |
 | bandwidth (MHz) | 73.6 (ss_125) to 98.1 (ff_m40) | | 27.7, the pole of hb at ss_125 | met |
 | peaking (dB) | 21.2 (ss_125) to 24.6 (fs_m40) | | loops ledger met, 63 degrees | missed at every corner |
 | thd (%) | 0.28 (ff_m40, Iy = -5 uA) to 0.96 (fs_125, Iy = -5 uA) | | | met; stretch row of 0.8 % missed at fs_125 |
@@ -24,23 +24,23 @@ The dc figures below are from the clean-clone CI run of commit 1ca86f7 (`signoff
 |---|---|---|---|---|---|---|
 | tt_27 | 0.96 | 2.49 | 0.05 | 84.2 | 23.8 | 0.49 / 0.50 |
 | tt_m40 | 1.18 | 1.90 | 0.24 | 93.7 | 24.6 | 0.32 / 0.50 |
-| tt_125 | 2.38 | 3.58 | 0.62 | 76.1 | 21.8 | 0.70 / 0.54 |
+| tt_125 | 2.40 | 3.55 | 0.62 | 76.1 | 21.8 | 0.70 / 0.54 |
 | ss_m40 | 1.20 | 1.91 | 0.20 | 89.3 | 24.0 | 0.36 / 0.53 |
-| ss_125 | 1.74 | 3.15 | -0.04 | 73.6 | 21.2 | 0.77 / 0.66 |
+| ss_125 | 1.75 | 3.15 | -0.04 | 73.6 | 21.2 | 0.77 / 0.66 |
 | ff_m40 | 0.98 | 2.05 | 0.16 | 98.1 | 24.4 | 0.28 / 0.50 |
-| ff_125 | 5.20 | 5.38 | 2.85 | 78.7 | 22.5 | 0.74 / 0.42 |
+| ff_125 | 5.30 | 5.27 | 2.85 | 78.7 | 22.5 | 0.74 / 0.42 |
 | sf_m40 | 1.20 | 1.96 | 0.25 | 94.3 | 24.4 | 0.31 / 0.52 |
 | sf_125 | 1.53 | 3.03 | -0.10 | 76.3 | 21.9 | 0.66 / 0.56 |
 | fs_m40 | 1.01 | 1.84 | 0.12 | 93.2 | 24.6 | 0.32 / 0.50 |
-| fs_125 | 7.55 | 6.76 | 4.41 | 76.0 | 21.7 | 0.96 / 0.50 |
+| fs_125 | 7.71 | 6.92 | 4.40 | 76.0 | 21.7 | 0.96 / 0.50 |
 
-The codes found at the nominal corners are small: trim_a 0 to 2 steps, trim_b -1 to -2, trim_bal 17 to 20 and trim_out 12 to 13, every one within range. Over the 20 samples at tt_27 of the CI run, trim_a spans -119 to 132 of its 326 steps (-0.60 to 0.66 uA of squarer a's Iin), trim_b -133 to 180 (-0.67 to 0.90 uA), trim_bal -67 to 217 of 454 (-0.34 to 1.09 uA of squarer b's loop bias), and trim_out reaches its full scale of 118 steps (2.36 uA) in both directions. In 4 of the 20 samples trim_out is flagged out of range, so those samples keep an offset beyond what the DAC can null. The steps were read from each run's printed codes with the bit weights of that tree's sizing table.
+The codes found at the nominal corners are small: trim_a 0 to 2 steps, trim_b -1 to -2, trim_bal 17 to 20 and trim_out 12 to 13, every one within range. Over the 20 samples at tt_27 of the CI run, trim_a spans -182 to 128 of its 326 steps (-0.91 to 0.64 uA of squarer a's Iin), trim_b -240 to 140 (-1.20 to 0.70 uA), trim_bal -64 to 178 of 502 (-0.32 to 0.89 uA of squarer b's loop bias), and trim_out reaches its full scale of 118 steps (2.36 uA) in both directions. In 3 of the 20 samples trim_out is flagged out of range, so those samples keep an offset beyond what the DAC can null. The steps were read from each run's printed codes with the bit weights of the sizing table. The hot corners moved by up to 0.16 points of nonlinearity against the CI run of commit 1ca86f7, before C1, C2 and the wider trim_bal, while the cold corners kept their figures to four digits.
 
 The differences over 20 % from the analysis and their likely causes:
 
 - The hot corners ff_125 and fs_125 miss by a factor of 2 to 3 against the analysis's untrimmed 2.6 to 2.8 %. The x feedthrough there (2.9 and 4.4 %) is an error in Ix alone, which the trims, set at 27 C, do not follow. The headroom ledger already puts the input stage's pfet FVF follower pwx 47 mV short of saturation at fs_125 with Ix = 5 uA, and the fast nfet corners are where the follower's drain falls furthest.
 - The supply is 19 uA under the branch ledger, because the ledger counts every trim at its full current and the benches' codes are small.
-- The untrimmed nonlinearity over mismatch reaches 44.5 %, beyond the analysis's untrimmed sigma, because an untrimmed sample can push a squarer's output to zero at the grid's edge, where the dead zone clips it. trim_out at its full scale in 4 of 20 samples says the same of the output offset: the schematic's untrimmed offset is several times the analysis's untrimmed sigma of about 0.6 uA.
+- The untrimmed nonlinearity over mismatch reaches 44.5 %, beyond the analysis's untrimmed sigma, because an untrimmed sample can push a squarer's output to zero at the grid's edge, where the dead zone clips it. trim_out at its full scale in 3 of 20 samples says the same of the output offset: the schematic's untrimmed offset is several times the analysis's untrimmed sigma of about 0.6 uA.
 - The bandwidth is 2.7 times the lowest pole of the analysis's pole ledger (hb, 27.7 MHz at ss_125). The ledger takes h without the closure loop's feedback, and an ac run of that node alone puts its pole at about four times the ledger's figure. The resonance near 45 MHz also lifts the response before it falls, which moves the -3 dB point up.
 - The peaking is not in the analysis at all. Its loop ledger holds each loop alone, and the resonance comes from the follower loops and the closure loop together (see Damping).
 
