@@ -88,4 +88,4 @@ Only a series RC at the follower drains meets both rows at tt_27. With 2 pF and 
 
 ## Cost of the search
 
-The search is 6 dc sweeps of one schedule source, 211 points of which 169 are measured. The dc bench adds two sweeps of the 121-point grid, the offset bench two operating points, the ac bench an ac sweep of 141 points and the thd bench a transient of 10 us (about 660 time points, 8 s of analysis at tt_27 once the loops are damped, against 4577 accepted and 2131 rejected points for 2 us while the block oscillated). Each run's log holds the search's own analysis time, and `make search-cost` prints the search's points times the time of one against the CI budget after each sign-off. In `signoff sim signoff/multiplier.toml dc` at tt_27 on the work tree just before C1 and C2 were added, with 16 simulations sharing 8 cores, the search took 140.6 s, 0.666 s a point (`python -m lazcell.search` on that run's log). The locked offset row (40 samples at eleven corners) would take 440 such searches and the project's row of 20 samples at every corner another 220, about 62 000 and 31 000 s of one core at that rate, against the 60-minute CI budget, so neither is in `signoff/multiplier.toml`. Most of a search point's cost is Newton iterations. In a profile of the dc deck of the CI run of commit 5d03325 at ff_125 (`rusage` around each sweep), a search point took 31 to 84 of them, against 6 for a point of the grid, because each toggles a DAC bit or moves both inputs by 10 uA. Halving the input steps cut the iterations by 15 %, while the default reltol, the KLU solver and a two-step toggle did not help (runs of the same deck, not committed).
+The search is 6 dc sweeps of one schedule source, 214 points of which 172 are measured (211 and 169 before trim_bal gained its 14th bit). The dc bench adds two sweeps of the 121-point grid, the offset bench two operating points, the ac bench an ac sweep of 141 points and the thd bench a transient of 10 us (about 660 time points, 8 s of analysis at tt_27 once the loops are damped, against 4577 accepted and 2131 rejected points for 2 us while the block oscillated). Each run's log holds the search's own analysis time, and `make search-cost` prints the search's points times the time of one against the CI budget after each sign-off. In `signoff sim signoff/multiplier.toml dc` at tt_27 on the work tree just before C1 and C2 were added, with 16 simulations sharing 8 cores, the search took 140.6 s, 0.666 s a point (`python -m lazcell.search` on that run's log). `make search-cost` after the CI run of commit e5bbed0, whose cores the offset run shared, printed 1.057 s a point and 226 s a run at the median of its 53 dc runs, 17 622 s of one core for the searches of that sign-off. The locked offset row (40 samples at eleven corners) would take 440 such searches and the project's row of 20 samples at every corner another 220, about 62 000 and 31 000 s of one core at that rate, against the 60-minute CI budget, so neither is in `signoff/multiplier.toml`. Most of a search point's cost is Newton iterations. In a profile of the dc deck of the CI run of commit 5d03325 at ff_125 (`rusage` around each sweep), a search point took 31 to 84 of them, against 6 for a point of the grid, because each toggles a DAC bit or moves both inputs by 10 uA. Halving the input steps cut the iterations by 15 %, while the default reltol, the KLU solver and a two-step toggle did not help (runs of the same deck, not committed).
