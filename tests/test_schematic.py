@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from lazcell import search
 from lazcell.analysis import design
 
 sys.path.insert(0, "xschem")
@@ -27,19 +26,10 @@ def test_schematic_and_symbol_are_fresh():
     assert Path("xschem/multiplier.sym").read_text() == multiplier.symbol_text("multiplier", multiplier.ports(SIZING))
 
 
-@pytest.mark.parametrize("bench", ["dc", "offset", "ac", "thd"])
+@pytest.mark.parametrize("bench", sorted(benches.BENCHES))
 def test_benches_are_fresh(bench):
-    trimmed = search.trims(SIZING)
     nodesets = Path("xschem/multiplier.nodeset").read_text().strip()
-    control = {"dc": benches.dc_control, "offset": benches.offset_control, "ac": benches.ac_control,
-               "thd": benches.thd_control}[bench](trimmed)
-    title = {"dc": "multiplier dc bench: Ix and Iy over the grid, trims found at 27 C",
-             "offset": "multiplier offset bench: Iout at zero inputs, trims found at 27 C",
-             "ac": "multiplier ac bench: small-signal Ix at Ix = 0 and Iy = 5 uA, trims found at 27 C",
-             "thd": "multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C"}[bench]
-    inputs = {"ac": {"ix": "dc 0 ac 1u"},
-              "thd": {"ix": "dc 0 sin(0 5u 1meg)", "inputs": [".csparam iy_bias_ua={iy_ua}"]}}.get(bench, {})
-    assert benches.bench(title, SIZING, nodesets, control, **inputs) == Path(f"xschem/tb_{bench}.sch").read_text()
+    assert benches.typed(bench, SIZING, nodesets) == Path(f"xschem/tb_{bench}.sch").read_text()
 
 
 # the schematic holds exactly the sizing table's units

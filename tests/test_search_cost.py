@@ -14,7 +14,7 @@ def log(start, end, points=211, count_lines=1, between=""):
 
 
 def test_time_is_the_difference_of_the_two_totals():
-    # by hand: 95.25 s after the search less 10.5 s before it
+    # the total after the search, 95.25 s, less the total before it, 10.5 s
     assert search.timed(log(10.5, 95.25)) == (211, pytest.approx(84.75))
 
 

@@ -122,20 +122,27 @@ def thd_control(trimmed):
             "linearize i(vout)", "write thd.raw", ".endc"]
 
 
+# each bench: its title, its control block and how its inputs differ from the dc bench's
+BENCHES = {
+    "dc": ("multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", dc_control, {}),
+    "offset": ("multiplier offset bench: Iout at zero inputs, trims found at 27 C", offset_control, {}),
+    "ac": ("multiplier ac bench: small-signal Ix at Ix = 0 and Iy = 5 uA, trims found at 27 C", ac_control,
+           {"ix": "dc 0 ac 1u"}),
+    "thd": ("multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C", thd_control,
+            {"ix": "dc 0 sin(0 5u 1meg)", "inputs": [".csparam iy_bias_ua={iy_ua}"]}),
+}
+
+
+def typed(name, sizing, nodesets):
+    title, control, inputs = BENCHES[name]
+    return bench(title, sizing, nodesets, control(search.trims(sizing)), **inputs)
+
+
 def main():
     sizing = tomllib.loads(SIZING.read_text())
-    trimmed = search.trims(sizing)
     nodesets = NODESETS.read_text().strip() if NODESETS.exists() else "* no node sets yet"
-    Path("xschem/tb_dc.sch").write_text(bench(
-        "multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", sizing, nodesets, dc_control(trimmed)))
-    Path("xschem/tb_offset.sch").write_text(bench(
-        "multiplier offset bench: Iout at zero inputs, trims found at 27 C", sizing, nodesets, offset_control(trimmed)))
-    Path("xschem/tb_ac.sch").write_text(bench(
-        "multiplier ac bench: small-signal Ix at Ix = 0 and Iy = 5 uA, trims found at 27 C", sizing, nodesets,
-        ac_control(trimmed), ix="dc 0 ac 1u"))
-    Path("xschem/tb_thd.sch").write_text(bench(
-        "multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C", sizing, nodesets,
-        thd_control(trimmed), ix="dc 0 sin(0 5u 1meg)", inputs=[".csparam iy_bias_ua={iy_ua}"]))
+    for name in BENCHES:
+        Path(f"xschem/tb_{name}.sch").write_text(typed(name, sizing, nodesets))
     return 0
 
 
