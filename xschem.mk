@@ -36,4 +36,4 @@ build/xschem/multiplier.spice: xschem/multiplier.sch $(XSCHEMRC)
 	@test $@ -nt $< || { echo "xschem left no new $@ (see build/xschem/multiplier.log)"; exit 1; }
 	@! grep -H 'IS MISSING' $@ || { rm -f $@; echo "$<: symbol missing (see build/xschem/multiplier.log)"; exit 1; }
 
-build/xschem/tb_dc.spice build/xschem/tb_offset.spice build/xschem/tb_ac.spice build/xschem/tb_thd.spice: xschem/multiplier.sym
+build/xschem/tb_dc.spice build/xschem/tb_offset.spice build/xschem/tb_ac.spice build/xschem/tb_thd.spice build/xschem/tb_settle.spice: xschem/multiplier.sym

@@ -1,4 +1,4 @@
-"""Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch and tb_thd.sch.
+"""Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch, tb_thd.sch and tb_settle.sch.
 
 Run from the project's root after xschem/multiplier.py: PYTHONPATH=src python3 xschem/benches.py
 The trim drivers and the control block of each bench hold the trim search of lazcell.search, and its
@@ -20,6 +20,11 @@ SWEEP = "ac dec 20 1k 10g"
 # 1 MHz: two periods to settle, then a record of eight periods at 64 points a period
 PERIOD_NS = 1000
 TRANSIENT = f"tran {PERIOD_NS / 64:g}n {10 * PERIOD_NS:g}n 0 {PERIOD_NS / 64:g}n"
+# settling: a 50 nA pulse of 2 ns on Ix at -5 uA, 100 ns after the operating point, then 2 us at steps
+# of at most 0.2 ns, short enough to follow a loop that rings at 20 to 50 MHz
+SETTLE_IX_UA = -5
+SETTLE_PULSE_NA = 50
+SETTLE = "tran 0.2n 2u 0 0.2n"
 
 
 def escape(text):
@@ -47,7 +52,7 @@ class Sheet:
         self.lines.append(f'C {{code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value="{escape(text)}"}}')
 
 
-def bench(title, sizing, nodesets, control, ix="0", inputs=None):
+def bench(title, sizing, nodesets, control, ix="0", iy="0", inputs=None):
     trimmed = search.trims(sizing)
     ports = ["vdd", "vss", "ix", "iy", "ib", "out", *[pin for trim in trimmed for pin in trim.pins]]
     sheet = Sheet(title)
@@ -60,8 +65,8 @@ def bench(title, sizing, nodesets, control, ix="0", inputs=None):
     sheet.two_pin("vsource.sym", -100, 100, 'name=Vsink value="\\{vdd/2\\}" savecurrent=false', "sink", "0")
 
     # input currents into the pins, each through an ammeter
-    for offset, pin, value in ((0, "ix", ix), (100, "iy", "0")):
-        quoted = f'"{value}"' if " " in value else value
+    for offset, pin, value in ((0, "ix", ix), (100, "iy", iy)):
+        quoted = f'"{value}"' if " " in value or "{" in value else value
         sheet.two_pin("isource.sym", offset, 0, f"name=I{pin} value={quoted}", "0", f"{pin}s")
         sheet.two_pin("ammeter.sym", offset, 100, f"name=Vi{pin[1]} savecurrent=false", f"{pin}s", pin)
 
@@ -122,6 +127,12 @@ def thd_control(trimmed):
             "linearize i(vout)", "write thd.raw", ".endc"]
 
 
+def settle_control(trimmed):
+    # no search: the trim codes stay at zero, which at the nominal corners lies within a few steps of the
+    # codes that the search finds, and the run is one transient from the operating point
+    return [".control", SETTLE, "wrdata settle.dat i(vout)", ".endc"]
+
+
 # each bench: its title, its control block and how its inputs differ from the dc bench's
 BENCHES = {
     "dc": ("multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", dc_control, {}),
@@ -130,6 +141,11 @@ BENCHES = {
            {"ix": "dc 0 ac 1u"}),
     "thd": ("multiplier thd bench: Ix a 5 uA-peak 1 MHz sine at the row's Iy, trims found at 27 C", thd_control,
             {"ix": "dc 0 sin(0 5u 1meg)", "inputs": [".csparam iy_bias_ua={iy_ua}"]}),
+    "settle": ("multiplier settle bench: a 50 nA pulse of 2 ns on Ix at Ix = -5 uA and the row's Iy, trims at zero",
+               settle_control,
+               {"ix": f"dc {SETTLE_IX_UA}u pulse({SETTLE_IX_UA}u {SETTLE_IX_UA + SETTLE_PULSE_NA / 1000:g}u "
+                      "100n 0.5n 0.5n 1.5n)",
+                "iy": "\\{iy_ua * 1e-6\\}"}),
 }
 
 

@@ -368,6 +368,49 @@ def thd(args):
     print(f"thd_pct = {distortion:.6g}")
 
 
+SETTLE_WINDOW_S = 200e-9
+SETTLE_STEP_S = 0.2e-9
+
+
+def read_record(path):
+    """Time and value of every row that wrdata writes for one transient vector."""
+    path = Path(path)
+    rows = read_table(path)
+    if not rows:
+        raise MeasureError(f"{path}: no transient rows")
+    for row in rows:
+        if len(row) != 2:
+            raise MeasureError(f"{path}: expected 2 columns (time, value), found {len(row)}")
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: value that is not finite in {row}")
+    time, value = numpy.array(rows).T
+    if (numpy.diff(time) <= 0).any():
+        raise MeasureError(f"{path}: the time does not rise from row to row")
+    return time, value
+
+
+def swing_na(time, value, window=SETTLE_WINDOW_S, step=SETTLE_STEP_S):
+    """Peak-to-peak of the value over the last window of the record, in nA of a value in amperes.
+
+    The record must be longer than the window and step at most step inside it, so that a ring at tens of
+    MHz cannot fall between its points.
+    """
+    start = time[-1] - window
+    if time[0] >= start:
+        raise MeasureError(f"the record spans {time[-1] - time[0]:g} s, not more than the window of {window:g} s")
+    inside = time >= start
+    spacing = numpy.diff(time[inside]).max() if inside.sum() > 1 else window
+    if spacing > step * (1 + 1e-6):
+        raise MeasureError(f"the record steps {spacing:g} s inside the window, more than {step:g} s")
+    return float(1e9 * numpy.ptp(value[inside]))
+
+
+def settle(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, value = read_record(folder / args.data)
+    print(f"iout_pp_na = {swing_na(time, value):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lazcell.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -401,6 +444,9 @@ def main(argv=None):
     distortion.add_argument("--points", type=int, default=64, help="samples a period")
     distortion.add_argument("--vector", default="i(vout)", help="trace of the output current")
     distortion.set_defaults(run=thd)
+    ring = commands.add_parser("settle", help="peak-to-peak of Iout over the last 200 ns of a transient, in nA")
+    ring.add_argument("--data", default="settle.dat", help="wrdata of i(vout) from a transient")
+    ring.set_defaults(run=settle)
     args = parser.parse_args(argv)
     try:
         args.run(args)
