@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the design review of the plan (DR1 to DR17), of a second review that read the plan and its specification (R2-1 and R2-2) and of the later review rounds of the revised plan (DR18 to DR27), and the findings of the hand analysis (HA-1 to HA-4), which changed the architecture. The review findings were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
+The table below holds the findings of the design review of the plan (DR1 to DR17), of a second review that read the plan and its specification (R2-1 and R2-2) and of the later review rounds of the revised plan (DR18 to DR27), and the findings of the hand analysis and the schematic (HA-1 to HA-5), which changed the architecture. The review findings were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -177,3 +177,8 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - The plan gives each output path one nfet and one pfet mirror node, in opposite order. Squarer b goes through a pfet copy into the 2:1 nfet inverter, and squarer a leaves from its nfet side into a 2:1 pfet return. Every mirror node turns the sign of its current, and a closure node of either type hands IO to ``out`` with the same sign. Two paths with the same number of nodes therefore add the squarers instead of subtracting them. The difference needs one more node in one path than in the other.
      - Both squarers close their loops through a pfet diode at d3. The output of squarer b goes through a pfet copy into the 2:1 nfet inverter, which sinks from ``out``. The output of squarer a is a pfet copy at twice the closure current, which sources into ``out`` through a pfet cascode whose pole is sized to match the inverter's. The inverter has a sizing entry of its own, so inverter_mirror_one_to_one changes the inverter alone. Taking squarer a's output from copies of its loop devices would put currents of the order of IB on a signal node, which the section Currents of the order of IB of the plan rules out.
      - The poles and damping ledger of the hand analysis, which prints the delay difference of the output paths, and the peaking row of the ac bench (not built yet).
+   * - HA-5
+     - high
+     - The closure loop's gain rises as Iin falls, and near Ix = −5 uA the follower and closure loops resonated into an oscillation.
+     - C3 at h makes h the closure loop's dominant pole.
+     - The settling row.

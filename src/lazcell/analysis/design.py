@@ -64,6 +64,7 @@ SIZES = {
     "fvf_cascode": ("pfet", 4.0, 0.5),
     "fvf_follower": ("pfet", 8.0, 0.5),
     "compensation": ("nfet", 6.0, 6.0),    # gate capacitor at a follower's drain, in inversion
+    "closure_compensation": ("nfet", 3.2, 3.2),  # gate capacitor at h, in inversion
     "gate_level": ("nfet", 0.42, 4.0),     # loop gate diode
     "bias_vcp": ("pfet", 0.6, 2.0),
     "bias_vcn": ("nfet", 0.42, 4.0),
@@ -222,11 +223,21 @@ def device(name, devices=None):
     raise KeyError(f"no device {name}")
 
 
+def closure_compensation(sizes=None):
+    """The gate capacitor at h of each squarer, which makes h the dominant pole of its closure loop."""
+    sized = partial(unit, sizes or SIZES)
+    return [sized(f"c3{tag}", "closure_compensation", 1, "compensation", VSS, f"h{tag}", VSS,
+                  "damps the closure loop at h") for tag in "ab"]
+
+
 def build(sizes=None, cascoded_inverter_input=False):
     """Every device of the block, with some unit sizes replaced where sizes names them."""
     sizes = {**SIZES, **(sizes or {})}
+    # the capacitors at h come last, so that the mismatch ledgers' draws of every other device, which
+    # follow the order of this list, stay as they were before they were added
     return (reference(sizes) + squarer("a", sizes) + squarer("b", sizes)
-            + output(sizes, cascoded_inverter_input) + input_stage("x", sizes) + input_stage("y", sizes))
+            + output(sizes, cascoded_inverter_input) + input_stage("x", sizes) + input_stage("y", sizes)
+            + closure_compensation(sizes))
 
 
 DEVICES = build()

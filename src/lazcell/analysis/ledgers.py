@@ -659,7 +659,7 @@ def poles(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
         at_h = [name for name in injections if part(name).drain == f"h{tag}"]
         at_d3 = [name for name in injections if part(name).drain == f"d3{tag}"]
         result[f"h{tag}"] = pole_mhz(gm(f"m4{tag}", i4), node_capacitance(
-            corner, gates=[f"m4{tag}", f"m2{tag}"], drains=[f"mc{tag}", f"kfh{tag}", *at_h]))
+            corner, gates=[f"m4{tag}", f"m2{tag}", f"c3{tag}"], drains=[f"mc{tag}", f"kfh{tag}", *at_h]))
         copies = [f"md{tag}", f"mc{tag}"] + (["moa"] if tag == "a" else ["mob"])
         result[f"d3{tag}"] = pole_mhz(gm(f"md{tag}", closure), node_capacitance(
             corner, gates=copies, drains=[f"md{tag}", f"m3{tag}", f"kfd{tag}", *at_d3]))
@@ -754,7 +754,9 @@ def loop_ledger(all_corners):
             ledger.rows.append([corner.name, name, gain, loop_poles[0], phase_margin(gain, loop_poles)])
     ledger.notes.append("a follower loop has its dominant pole on the follower's drain, set by the output "
                         "conductance of the follower and its feed; the level shift and the follower's source "
-                        "node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2")
+                        "node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2. "
+                        "The ledger holds each loop alone at the ac bench's bias; the follower and closure "
+                        "loops acting together are judged by the settle bench, not here")
     return judge(ledger, 4, PHASE_MARGIN_MIN_DEG, where=(0, 1))
 
 

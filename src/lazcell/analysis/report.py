@@ -129,9 +129,13 @@ TOPOLOGY = [
     "density at zero input. Each follower is held by a flipped voltage follower whose feedback device "
     "(M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps "
     "the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) "
-    "sets the dominant pole of that loop. Without it the loop's crossing sits above the level shift's "
-    "pole, and the schematic oscillated at 36 to 48 MHz in a transient run at tt_27. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the "
-    "difference of two overdrives and follows the loop's overdrive over temperature.",
+    "sets the dominant pole of that loop below the level shift's pole. A third, smaller one at h (C3) makes "
+    "h the dominant pole of the closure loop, so that its crossing lies below the follower loops'. The "
+    "closure loop's gain gm3/gm4 is 1 at zero input and rises as Iin falls (closure b in the loop ledger, "
+    "at Iin = -2.5 uA), and without C3 the two loops resonate together and the block does not settle for Ix below about -4 uA; the loop ledger holds "
+    "each loop alone and cannot show that, which the settle bench judges. The gate g of M1 and M3 is a "
+    "narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's "
+    "overdrive over temperature.",
     "Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, "
     "one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet "
     "units at IB/8. The feeds of h and d3 are cascoded to the reference's drain voltage, and the "

@@ -69,7 +69,7 @@ Each bench but `settle` first measures the untrimmed block at the corner's tempe
 
 `make analysis` runs `lazcell.analysis`. It derives the squarer law with sympy, measures every unit device of the block at every corner with short ngspice runs, and checks the multiplier's topology and sizes against one ledger for each design hazard. It writes `design/multiplier/sizing.toml` and `doc/hand-analysis.md`, and exits non-zero while a ledger misses its target. `make build` never writes either file, and a test compares them with a fresh run. The report also holds the attempts that were run against the missed ledgers, each with every ledger's worst figure.
 
-The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone, loop and delay ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, supply and gate-area ledgers. The loop ledger holds each loop alone, and the ac bench shows the follower and closure loops resonating together (see `doc/multiplier.md`). The supply ledger counts the drawn DACs' gate lines and flip mirrors as well. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
+The squarers run at half scale with a class-AB input stage. The mismatch ledgers calibrate each matched unit size against the kit's Monte Carlo, draw every device's threshold and current factor, run the plan's trim search at 27 °C for each process and measure at every corner. They size the four trim DACs, which the supply and gate-area ledgers then count. The present sizing meets the body-effect, gain-over-temperature, dead-zone, loop and delay ledgers, and misses the headroom, inversion, square-law, linear-feedthrough, offset, nonlinearity-over-mismatch, pole, supply and gate-area ledgers. The loop ledger holds each loop alone at the ac bench's bias, so being met it does not show that the block settles: the follower and closure loops act together, and the settle bench judges that (see `doc/multiplier.md`, section Damping). The supply ledger counts the drawn DACs' gate lines and flip mirrors as well. The report gives the numbers, the device or node that sets each, and the attempts against the budget of the nonlinearity over mismatch, which does not close. Figures are compared with ngspice runs of the same devices by `tests/test_analysis.py` (the squarer law, the inverter node's pole, the delays of the two output paths) and with Monte Carlo runs by `tests/test_mismatch_sim.py` (the calibration on one mirror of each type, the untrimmed Iin error, and trimmed samples swept at ss_125).
 
 ## Layout checks
 

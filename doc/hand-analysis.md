@@ -75,6 +75,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | tt_27 | nfet | 1.000 | 4.000 | 0.536 | 190.259 | 0.042 | 5.616 | 0.856 |
 | tt_27 | nfet | 2.000 | 0.500 | 0.558 | 119.292 | 0.144 | 4.900 | 0.670 |
 | tt_27 | nfet | 2.000 | 1.000 | 0.542 | 168.109 | 0.117 | 4.944 | 0.672 |
+| tt_27 | nfet | 3.200 | 3.200 | 0.531 | 212.776 | 0.055 | 5.355 | 0.688 |
 | tt_27 | nfet | 4.000 | 0.500 | 0.528 | 78.700 | 0.159 | 4.612 | 0.627 |
 | tt_27 | nfet | 4.000 | 1.000 | 0.521 | 125.915 | 0.122 | 4.887 | 0.630 |
 | tt_27 | nfet | 4.000 | 2.000 | 0.526 | 187.000 | 0.089 | 5.197 | 0.649 |
@@ -93,6 +94,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_m40 | nfet | 1.000 | 4.000 | 0.612 | 252.496 | 0.041 | 5.714 | 0.892 |
 | ss_m40 | nfet | 2.000 | 0.500 | 0.636 | 155.309 | 0.153 | 5.109 | 0.734 |
 | ss_m40 | nfet | 2.000 | 1.000 | 0.616 | 224.317 | 0.129 | 5.155 | 0.729 |
+| ss_m40 | nfet | 3.200 | 3.200 | 0.602 | 288.344 | 0.064 | 5.490 | 0.738 |
 | ss_m40 | nfet | 4.000 | 0.500 | 0.607 | 103.826 | 0.174 | 4.830 | 0.694 |
 | ss_m40 | nfet | 4.000 | 1.000 | 0.593 | 165.487 | 0.141 | 5.093 | 0.688 |
 | ss_m40 | nfet | 4.000 | 2.000 | 0.600 | 252.155 | 0.104 | 5.352 | 0.705 |
@@ -111,6 +113,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ff_m40 | nfet | 1.000 | 4.000 | 0.576 | 282.041 | 0.040 | 5.694 | 0.842 |
 | ff_m40 | nfet | 2.000 | 0.500 | 0.596 | 161.601 | 0.163 | 5.093 | 0.692 |
 | ff_m40 | nfet | 2.000 | 1.000 | 0.580 | 234.073 | 0.129 | 5.147 | 0.691 |
+| ff_m40 | nfet | 3.200 | 3.200 | 0.570 | 299.229 | 0.064 | 5.484 | 0.703 |
 | ff_m40 | nfet | 4.000 | 0.500 | 0.571 | 106.223 | 0.186 | 4.816 | 0.657 |
 | ff_m40 | nfet | 4.000 | 1.000 | 0.560 | 168.736 | 0.140 | 5.092 | 0.655 |
 | ff_m40 | nfet | 4.000 | 2.000 | 0.567 | 258.975 | 0.106 | 5.341 | 0.672 |
@@ -129,6 +132,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_125 | nfet | 1.000 | 4.000 | 0.474 | 119.424 | 0.056 | 5.528 | 0.871 |
 | ss_125 | nfet | 2.000 | 0.500 | 0.502 | 80.789 | 0.126 | 4.749 | 0.638 |
 | ss_125 | nfet | 2.000 | 1.000 | 0.490 | 116.810 | 0.108 | 4.767 | 0.646 |
+| ss_125 | nfet | 3.200 | 3.200 | 0.473 | 143.248 | 0.048 | 5.235 | 0.665 |
 | ss_125 | nfet | 4.000 | 0.500 | 0.462 | 51.956 | 0.135 | 4.460 | 0.585 |
 | ss_125 | nfet | 4.000 | 1.000 | 0.462 | 86.343 | 0.106 | 4.714 | 0.594 |
 | ss_125 | nfet | 4.000 | 2.000 | 0.461 | 124.108 | 0.075 | 5.069 | 0.613 |
@@ -147,6 +151,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | sf_125 | nfet | 1.000 | 4.000 | 0.426 | 129.299 | 0.053 | 5.513 | 0.808 |
 | sf_125 | nfet | 2.000 | 0.500 | 0.447 | 82.491 | 0.130 | 4.744 | 0.582 |
 | sf_125 | nfet | 2.000 | 1.000 | 0.441 | 119.821 | 0.108 | 4.766 | 0.595 |
+| sf_125 | nfet | 3.200 | 3.200 | 0.428 | 146.494 | 0.049 | 5.234 | 0.619 |
 | sf_125 | nfet | 4.000 | 0.500 | 0.412 | 52.478 | 0.139 | 4.458 | 0.535 |
 | sf_125 | nfet | 4.000 | 1.000 | 0.416 | 87.395 | 0.106 | 4.716 | 0.547 |
 | sf_125 | nfet | 4.000 | 2.000 | 0.417 | 125.896 | 0.075 | 5.066 | 0.568 |
@@ -165,6 +170,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ff_125 | nfet | 1.000 | 4.000 | 0.442 | 136.479 | 0.051 | 5.496 | 0.814 |
 | ff_125 | nfet | 2.000 | 0.500 | 0.461 | 84.096 | 0.134 | 4.731 | 0.595 |
 | ff_125 | nfet | 2.000 | 1.000 | 0.454 | 122.347 | 0.108 | 4.758 | 0.607 |
+| ff_125 | nfet | 3.200 | 3.200 | 0.440 | 148.620 | 0.049 | 5.228 | 0.630 |
 | ff_125 | nfet | 4.000 | 0.500 | 0.425 | 52.941 | 0.143 | 4.447 | 0.547 |
 | ff_125 | nfet | 4.000 | 1.000 | 0.428 | 88.046 | 0.106 | 4.711 | 0.559 |
 | ff_125 | nfet | 4.000 | 2.000 | 0.429 | 127.119 | 0.076 | 5.057 | 0.579 |
@@ -183,7 +189,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 
 Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at out, which the mismatch ledgers show.
 
-The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) sets the dominant pole of that loop. Without it the loop's crossing sits above the level shift's pole, and the schematic oscillated at 36 to 48 MHz in a transient run at tt_27. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
+The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) sets the dominant pole of that loop below the level shift's pole. A third, smaller one at h (C3) makes h the dominant pole of the closure loop, so that its crossing lies below the follower loops'. The closure loop's gain gm3/gm4 is 1 at zero input and rises as Iin falls (closure b in the loop ledger, at Iin = -2.5 uA), and without C3 the two loops resonate together and the block does not settle for Ix below about -4 uA; the loop ledger holds each loop alone and cannot show that, which the settle bench judges. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
 
 Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet units at IB/8. The feeds of h and d3 are cascoded to the reference's drain voltage, and the followers' feeds sit close to it.
 
@@ -336,6 +342,8 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | kpcy1 | pfet | 4.000 | 0.500 | 1 | cascode | d3b | vcq | yp1y | its cascode |
 | mncy1 | nfet | 1.000 | 1.000 | 1 | signal | zp1y | npy | vss | sinks half the push half from d3b |
 | kncy1 | nfet | 4.000 | 0.500 | 1 | cascode | d3b | vci | zp1y | its cascode |
+| c3a | nfet | 3.200 | 3.200 | 1 | compensation | vss | ha | vss | damps the closure loop at h |
+| c3b | nfet | 3.200 | 3.200 | 1 | compensation | vss | hb | vss | damps the closure loop at h |
 
 Every matched pair whose error reaches a squarer's Iin, its gain or out:
 
@@ -453,11 +461,11 @@ The pair sets, with the measured sigma of a copy against its diode and the fit's
 | offset | mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA | 0.333 | ff_m40 | missed |
 | nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 9.908 | ff_m40 | missed |
 | dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | 0.078 | fs_m40, b | met |
-| poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 27.733 | ss_125, hb | missed |
+| poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 20.795 | ss_125, hb | missed |
 | loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 63.221 | ss_125, follower x1a | met |
 | delay | difference of the output paths' delays within 0.3 ns at the ac bench's bias, every process at 125 C | 0.207 | fs_125 | met |
 | supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 142.268 | Ix (uA) -5, Iy (uA) -5 | missed |
-| gate area | box estimated from footprints under 2500 um2 | 4398.244 | estimated box | missed |
+| gate area | box estimated from footprints under 2500 um2 | 4427.501 | estimated box | missed |
 
 ### Headroom
 
@@ -596,7 +604,7 @@ Target: each loop pair on one source node, so the threshold shifts cancel exactl
 | sf_125 | -5 | 0.259 | 0.149 | 0.000 |
 | sf_125 | +0 | 0.259 | 0.259 | 0.000 |
 | sf_125 | +5 | 0.259 | 0.366 | 0.000 |
-| fs_m40 | -5 | 0.198 | 0.116 | 1.110e-13 |
+| fs_m40 | -5 | 0.198 | 0.116 | 0.000 |
 | fs_m40 | +0 | 0.198 | 0.198 | 0.000 |
 | fs_m40 | +5 | 0.198 | 0.278 | 0.000 |
 | fs_125 | -5 | 0.278 | 0.168 | 0.000 |
@@ -859,16 +867,16 @@ Target: each squarer's closure current positive at zero input at 3 sigma, with i
 
 ### Poles
 
-Target: every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias. Verdict: missed, worst 27.733 at ss_125, hb.
+Target: every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias. Verdict: missed, worst 20.795 at ss_125, hb.
 
 | corner | node | pole (MHz) |
 |---|---|---|
-| ss_125 | ha | 47.330 |
+| ss_125 | ha | 35.265 |
 | ss_125 | d3a | 31.525 |
 | ss_125 | s1a | 231.429 |
 | ss_125 | s2a | 231.429 |
 | ss_125 | x2a | 70.409 |
-| ss_125 | hb | 27.733 |
+| ss_125 | hb | 20.795 |
 | ss_125 | d3b | 38.610 |
 | ss_125 | s1b | 231.429 |
 | ss_125 | s2b | 231.429 |
@@ -884,12 +892,12 @@ Target: every signal node's pole at least 100 MHz at ss_125 and sf_125, at the a
 | ss_125 | rpy | 71.636 |
 | ss_125 | pny | 154.666 |
 | ss_125 | npy | 29.672 |
-| sf_125 | ha | 49.298 |
+| sf_125 | ha | 36.711 |
 | sf_125 | d3a | 31.842 |
 | sf_125 | s1a | 232.199 |
 | sf_125 | s2a | 232.199 |
 | sf_125 | x2a | 72.648 |
-| sf_125 | hb | 28.529 |
+| sf_125 | hb | 21.381 |
 | sf_125 | d3b | 38.994 |
 | sf_125 | s1b | 232.199 |
 | sf_125 | s2b | 232.199 |
@@ -914,20 +922,20 @@ Target: phase margin of every loop at least 60 degrees at ss_125 and sf_125. Ver
 
 | corner | loop | dc gain | first pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
-| ss_125 | closure a | 0.601 | 47.330 | 180.000 |
+| ss_125 | closure a | 0.601 | 35.265 | 180.000 |
 | ss_125 | follower x1a | 231.285 | 0.154 | 63.221 |
 | ss_125 | follower x2a | 176.501 | 0.154 | 64.171 |
-| ss_125 | closure b | 1.664 | 27.733 | 90.298 |
+| ss_125 | closure b | 1.664 | 20.795 | 93.620 |
 | ss_125 | follower x1b | 176.501 | 0.154 | 64.171 |
 | ss_125 | follower x2b | 231.285 | 0.154 | 63.221 |
-| sf_125 | closure a | 0.594 | 49.298 | 180.000 |
+| sf_125 | closure a | 0.594 | 36.711 | 180.000 |
 | sf_125 | follower x1a | 240.261 | 0.149 | 63.822 |
 | sf_125 | follower x2a | 184.617 | 0.149 | 64.516 |
-| sf_125 | closure b | 1.685 | 28.529 | 89.339 |
+| sf_125 | closure b | 1.685 | 21.381 | 92.612 |
 | sf_125 | follower x1b | 184.617 | 0.149 | 64.516 |
 | sf_125 | follower x2b | 240.261 | 0.149 | 63.822 |
 
-A follower loop has its dominant pole on the follower's drain, set by the output conductance of the follower and its feed; the level shift and the follower's source node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2.
+A follower loop has its dominant pole on the follower's drain, set by the output conductance of the follower and its feed; the level shift and the follower's source node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2. The ledger holds each loop alone at the ac bench's bias; the follower and closure loops acting together are judged by the settle bench, not here.
 
 ### Delay
 
@@ -955,22 +963,22 @@ Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1
 
 ### Gate area
 
-Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4398.244 at estimated box.
+Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4427.501 at estimated box.
 
 | group | gate area (um2) | footprints (um2) |
 |---|---|---|
 | bias | 94.120 | 181.122 |
 | cascode | 97.000 | 311.659 |
-| compensation | 144.000 | 172.922 |
+| compensation | 164.480 | 201.424 |
 | dc | 234.000 | 429.376 |
 | follower | 48.000 | 108.558 |
 | loop | 96.000 | 172.574 |
 | signal | 99.000 | 302.220 |
-| trim | 571.158 | 1180.428 |
-| all | 1383.278 | 2858.858 |
-| estimated box |  | 4398.244 |
+| trim | 571.158 | 1170.944 |
+| all | 1403.758 | 2877.876 |
+| estimated box |  | 4427.501 |
 
-Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.76 of the 2500 um2 row and 2.93 of the 1500 um2 stretch row.
+Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.77 of the 2500 um2 row and 2.95 of the 1500 um2 stretch row.
 
 ## Checks against ngspice
 
@@ -984,16 +992,16 @@ Each attempt below changes the chosen sizes in one way and runs every ledger aga
 
 | attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | mismatch pairs | untrimmed mismatch | trims | trim residual | offset | nonlinearity over mismatch | dead zone | poles | loops | delay | supply | gate area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.908 | 0.078 * | 27.733 | 63.221 * | 0.207 * | 142.268 | 4398.244 |
-| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 130.328 * | 0.637 * | 0.196 * | 550.804 * | 0.332 | 10.115 | 0.077 * | 29.186 | 63.450 * | 0.207 * | 142.268 | 4384.034 |
-| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 153.227 * | 0.736 * | 0.196 * | 552.888 * | 0.370 | 10.931 | 0.005 * | 29.672 | 74.313 * | 0.207 * | 142.988 | 4301.584 |
-| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 125.402 * | 0.676 * | 0.196 * | 712.287 * | 0.348 | 10.101 | 0.126 * | 27.733 | 63.221 * | 0.876 | 141.468 | 4386.633 |
-| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.521 * | 0.196 * | 341.020 * | 0.250 * | 6.021 | 0.307 * | 10.915 | 63.221 * | 0.207 * | 137.708 | 4482.316 |
-| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.909 | 0.078 * | 27.733 | 69.205 * | 0.207 * | 142.268 | 4378.600 |
-| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.551 * | 0.196 * | 412.840 * | 0.268 * | 6.263 | 0.246 * | 17.532 | 63.221 * | 0.207 * | 138.668 | 4409.130 |
-| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 124.415 * | 0.591 * | 0.196 * | 514.888 * | 0.306 * | 9.502 | 0.160 * | 12.143 | 63.221 * | 2.295 | 136.668 | 4333.266 |
-| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 99.894 * | 0.462 * | 0.196 * | 306.398 * | 0.228 * | 4.550 | 0.404 * | 10.915 | 63.221 * | 2.295 | 131.708 * | 4424.165 |
-| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 99.894 * | 0.377 * | 0.196 * | 120.940 * | 0.179 * | 2.788 | 0.599 * | 5.066 | 63.221 * | 5.453 | 126.588 * | 4733.121 |
+| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.908 | 0.078 * | 20.795 | 63.221 * | 0.207 * | 142.268 | 4427.501 |
+| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 130.328 * | 0.637 * | 0.196 * | 550.804 * | 0.332 | 10.115 | 0.077 * | 20.923 | 63.450 * | 0.207 * | 142.268 | 4412.453 |
+| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 153.227 * | 0.736 * | 0.196 * | 552.888 * | 0.370 | 10.931 | 0.005 * | 29.672 | 74.313 * | 0.207 * | 142.988 | 4327.949 |
+| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 125.402 * | 0.676 * | 0.196 * | 712.287 * | 0.348 | 10.101 | 0.126 * | 20.795 | 63.221 * | 0.876 | 141.468 | 4416.054 |
+| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.521 * | 0.196 * | 341.020 * | 0.250 * | 6.021 | 0.307 * | 10.915 | 63.221 * | 0.207 * | 137.708 | 4515.838 |
+| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.909 | 0.078 * | 20.795 | 69.205 * | 0.207 * | 142.268 | 4407.451 |
+| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.551 * | 0.196 * | 412.840 * | 0.268 * | 6.263 | 0.246 * | 17.532 | 63.221 * | 0.207 * | 138.668 | 4440.710 |
+| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 124.415 * | 0.591 * | 0.196 * | 514.888 * | 0.306 * | 9.502 | 0.160 * | 12.143 | 63.221 * | 2.295 | 136.668 | 4365.528 |
+| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 99.894 * | 0.462 * | 0.196 * | 306.398 * | 0.228 * | 4.550 | 0.404 * | 10.915 | 63.221 * | 2.295 | 131.708 * | 4459.768 |
+| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 99.894 * | 0.377 * | 0.196 * | 120.940 * | 0.179 * | 2.788 | 0.599 * | 5.066 | 63.221 * | 5.453 | 126.588 * | 4772.707 |
 
 ## Budget of the nonlinearity over mismatch
 
@@ -1009,6 +1017,6 @@ These ledgers miss their targets with the topology and sizes above. They stay mi
 - linear feedthrough: worst 3.051 at ss_125 (systematic Iin error of each squarer and standing current at out, nonlinearity at most 1 % before trim)
 - offset: worst 0.333 at ff_m40 (mean +- 3 sigma of Iout at zero input after the trim within +-0.32 uA)
 - nonlinearity over mismatch: worst 9.908 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
-- poles: worst 27.733 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
+- poles: worst 20.795 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
 - supply: worst 142.268 at Ix (uA) -5, Iy (uA) -5 (every branch from vdd summed at the worst grid point under 135 uA, every trim at full current)
-- gate area: worst 4398.244 at estimated box (box estimated from footprints under 2500 um2)
+- gate area: worst 4427.501 at estimated box (box estimated from footprints under 2500 um2)
