@@ -1,3 +1,5 @@
+import textwrap
+
 from scipy.optimize import least_squares
 
 from . import derivation, design
@@ -23,6 +25,17 @@ def table(columns, rows):
     return lines
 
 
+# what the drawn DACs deliver where it differs from the ledger's sizing, from a run of the schematic
+AS_DRAWN = {
+    "trim_out": "as drawn, trim_out's bits hang on the same fine and coarse gate lines (ntf, ntc) as the other "
+                "three trims, so its step is theirs and not the 0.02 uA that the mismatch ledger sized: 5.12 nA "
+                "of Iout a step, and +0.588 and -0.598 uA at full code, from operating points at tt_27 with zero "
+                "inputs and one bit set at a time on the schematic of commit 658349e (the fine bits keep their "
+                "relative weights, and each coarse bit gives 30.5 of its 32 steps). That short range is part of "
+                "the offset miss that signoff/pending lists.",
+}
+
+
 def sizing_toml(trims, devices=None):
     lines = [f"# written by {GENERATOR}; make analysis rewrites it, so edit the analysis instead", ""]
     for part in list(devices or design.DEVICES) + design.trim_devices(trims):
@@ -44,6 +57,8 @@ def sizing_toml(trims, devices=None):
         kind, w, l = design.SIZES[size]
         lines += [f"[unit.{size}]", f'kind = "{kind}"', f"w = {w:g}", f"l = {l:g}", ""]
     for trim in trims:
+        if trim.name in AS_DRAWN:
+            lines += textwrap.wrap(AS_DRAWN[trim.name], 100, initial_indent="# ", subsequent_indent="# ")
         lines += [
             f"[trim.{trim.name}]",
             f"bits = {trim.bits}",
@@ -270,7 +285,7 @@ def render(ledgers, table_data, limits, attempts=(), calibrations=None, trims=()
                     "gate area (um2)", "where"],
                    [[trim.name, trim.bits, trim.step_ua, trim.unit, " ".join(str(weight) for weight in trim.weights),
                      trim.full_ua, trim.gate_um2, trim.where] for trim in trims])
-    lines.append("")
+    lines += ["", *(f"{note[0].upper()}{note[1:]}" for note in AS_DRAWN.values()), ""]
     lines += calibration_section(calibrations)
 
     lines += ["## Ledgers", ""]

@@ -373,6 +373,8 @@ The trims, sized by the mismatch ledger:
 | trim_bal | 14 | 0.005 | uA of squarer b's loop bias | 1 1 1 2 4 7 13 25 32 64 112 208 32 | 7.530 | 314.874 | adds to b's loop bias and to both its feeds, or with its sign bit takes from them |
 | trim_out | 11 | 0.020 | uA of Iout | 1 1 1 2 4 7 13 25 32 32 | 2.360 | 74.340 | sources into out, or with its sign bit sinks from it |
 
+As drawn, trim_out's bits hang on the same fine and coarse gate lines (ntf, ntc) as the other three trims, so its step is theirs and not the 0.02 uA that the mismatch ledger sized: 5.12 nA of Iout a step, and +0.588 and -0.598 uA at full code, from operating points at tt_27 with zero inputs and one bit set at a time on the schematic of commit 658349e (the fine bits keep their relative weights, and each coarse bit gives 30.5 of its 32 steps). That short range is part of the offset miss that signoff/pending lists.
+
 ## Mismatch calibration
 
 Each matched unit size is calibrated against the kit's Monte Carlo at tt_27 (the `_mm` library sections, fixed seed), with 100 diode and copy pairs at the unit's design current and at four times it (80 and 320 nA for the DAC unit). The spread of the copies is fitted to sigma^2 = 2 ((gm/ID AVT)^2 + Abeta^2)/(W L) with gm/ID from the device table, once for each size and once for the type. A device takes its own size's pair of coefficients and draws a threshold and a current-factor deviation from them.
