@@ -1,7 +1,7 @@
 """Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch, tb_thd.sch and tb_settle.sch.
 
 Run from the project's root after xschem/multiplier.py: PYTHONPATH=src python3 xschem/benches.py
-The trim drivers and the control block of each bench hold the trim search of lazcell.search, and its
+The trim drivers and the control block of each bench but settle hold the trim search of lazcell.search, and its
 node sets come from xschem/multiplier.nodeset.
 """
 import sys

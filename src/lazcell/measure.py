@@ -233,18 +233,26 @@ REFERENCE_HZ = 1e3
 CORNER_DB = -3.0
 
 
-def read_spectrum(path):
-    """Frequency and complex value of every row that wrdata writes for one ac vector."""
+def read_columns(path, columns, analysis):
+    """Every row that wrdata writes for one vector of an analysis, as one array a column.
+
+    Each row must hold exactly the named columns, every value finite.
+    """
     path = Path(path)
     rows = read_table(path)
     if not rows:
-        raise MeasureError(f"{path}: no ac rows")
+        raise MeasureError(f"{path}: no {analysis} rows")
     for row in rows:
-        if len(row) != 3:
-            raise MeasureError(f"{path}: expected 3 columns (frequency, real, imaginary), found {len(row)}")
+        if len(row) != len(columns):
+            raise MeasureError(f"{path}: expected {len(columns)} columns ({', '.join(columns)}), found {len(row)}")
         if not all(math.isfinite(value) for value in row):
             raise MeasureError(f"{path}: value that is not finite in {row}")
-    frequency, real, imaginary = numpy.array(rows).T
+    return numpy.array(rows).T
+
+
+def read_spectrum(path):
+    """Frequency and complex value of every row that wrdata writes for one ac vector."""
+    frequency, real, imaginary = read_columns(path, ("frequency", "real", "imaginary"), "ac")
     return frequency, real + 1j * imaginary
 
 
@@ -374,16 +382,7 @@ SETTLE_STEP_S = 0.2e-9
 
 def read_record(path):
     """Time and value of every row that wrdata writes for one transient vector."""
-    path = Path(path)
-    rows = read_table(path)
-    if not rows:
-        raise MeasureError(f"{path}: no transient rows")
-    for row in rows:
-        if len(row) != 2:
-            raise MeasureError(f"{path}: expected 2 columns (time, value), found {len(row)}")
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}: value that is not finite in {row}")
-    time, value = numpy.array(rows).T
+    time, value = read_columns(path, ("time", "value"), "transient")
     if (numpy.diff(time) <= 0).any():
         raise MeasureError(f"{path}: the time does not rise from row to row")
     return time, value

@@ -147,8 +147,9 @@ TOPOLOGY = [
     "sets the dominant pole of that loop below the level shift's pole. A third, smaller one at h (C3) makes "
     "h the dominant pole of the closure loop, so that its crossing lies below the follower loops'. The "
     "closure loop's gain gm3/gm4 is 1 at zero input and rises as Iin falls (closure b in the loop ledger, "
-    "at Iin = -2.5 uA), and without C3 the two loops resonate together and the block does not settle for Ix below about -4 uA; the loop ledger holds "
-    "each loop alone and cannot show that, which the settle bench judges. The gate g of M1 and M3 is a "
+    "at Iin = -2.5 uA), and without C3 the two loops resonate together and the block does not settle "
+    "for Ix below about -4 uA; the loop ledger holds each loop alone and cannot show that, which the "
+    "settle bench judges. The gate g of M1 and M3 is a "
     "narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's "
     "overdrive over temperature.",
     "Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, "

@@ -1,6 +1,6 @@
 # Multiplier on the schematic
 
-The multiplier of `xschem/multiplier.sch` holds the core of the hand analysis at the sizes of `design/multiplier/sizing.toml` and four trim DACs of 13, 13, 14 and 11 bits (sign bit included), 768 transistors in all. Every trim sums its set bits at one node, and a sign bit sends the sum into one of two nfet diodes. trim_a and trim_b add that current to h of their squarer and take the same from d3 (or the reverse), trim_bal adds to or takes from squarer b's loop bias and both its feeds, and trim_out sources into out or sinks from it. A steering DAC about a fixed half, as first drawn, left a floating tap at every bit that ngspice could not follow from one code to the next, and its fixed half shortened the dead-zone margin; with signed input trims the hand analysis's dead-zone ledger is met (78 nA at fs_m40).
+The multiplier of `xschem/multiplier.sch` holds the core of the hand analysis at the sizes of `design/multiplier/sizing.toml` and four trim DACs of 13, 13, 14 and 11 bits (sign bit included), 770 nfet and pfet devices in all, six of them gate capacitors (C1, C2 and C3 of each squarer). Every trim sums its set bits at one node, and a sign bit sends the sum into one of two nfet diodes. trim_a and trim_b add that current to h of their squarer and take the same from d3 (or the reverse), trim_bal adds to or takes from squarer b's loop bias and both its feeds, and trim_out sources into out or sinks from it. A steering DAC about a fixed half, as first drawn, left a floating tap at every bit that ngspice could not follow from one code to the next, and its fixed half shortened the dead-zone margin; with signed input trims the hand analysis's dead-zone ledger is met (78 nA at fs_m40).
 
 Each squarer follower (M1, M2) is held by a flipped voltage follower whose loop has its dominant pole at the follower's drain. An nfet gate capacitor of 6 x 6 um in inversion (C1, C2, gate at d1 or d2, source and drain at vss) sits at each of those drains, sized by the hand analysis's loop ledger for 63 degrees of phase margin at ss_125 with each loop taken alone. A smaller one of 3.2 x 3.2 um at h of each squarer (C3: c3a, c3b) makes h the dominant pole of the squarer's closure loop. With C3 the block settles over its input range at every corner; without it, it oscillates for Ix below about -4 uA (see Damping).
 
