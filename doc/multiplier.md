@@ -63,7 +63,7 @@ The locked row (within +-0.4 uA) is missed at tt_27, tt_m40 and ss_m40, and the 
 
 ## Damping
 
-Each squarer holds three loops. Each follower loop (M1 or M2 with its level shift and feedback device) has its dominant pole at the follower's drain, where C1 or C2 sits, below the level shift's pole; without them these loops are unstable on their own (4.4 degrees in the loop ledger), and with them the ledger gives 63 degrees at ss_125. The closure loop runs from h through the follower M2 to x2, through M3 to d3 and back through md and mc to h. Its gain gm3/gm4 is 1 at zero input and rises as the squarer's Iin falls, because M4's current falls and M3's rises: at Ix = -5 uA and Iy = 0 each squarer's M4 carries 2.8 uA and M3 7.8 uA at tt_27, a gain of 1.69. Without C3 the closure loops' poles at h and d3 (about 26 and 29 MHz there) lie on the follower loops' crossing, the two kinds of loop resonate together, and for Ix below about -4 uA both squarers oscillate in antiphase at about 40 MHz with Iout swinging some 20 uA peak to peak. C3, an nfet gate capacitor of 3.2 x 3.2 um (66 to 70 fF in inversion at 1 V over the corners), makes h the dominant pole of the closure loop. The loop ledger holds each loop alone at the ac bench's bias and is met with or without C3, so it cannot show that the block settles; the settle bench does, and the run above gives at most 0.0059 nA of Iout over the last 200 ns at every corner and each of Iy = -5, 0 and 5 uA. In scratch transients of the same schematic (trim codes at zero, the same 50 nA pulse), Ix = -4, -3, -2 and 5 uA with Iy = -5, 0 and 5 uA settle alike at ss_m40 and fs_m40.
+Each squarer holds three loops. Each follower loop (M1 or M2 with its level shift and feedback device) has its dominant pole at the follower's drain, where C1 or C2 sits, below the level shift's pole; without them these loops are unstable on their own (4.4 degrees in the loop ledger), and with them the ledger gives 63 degrees at ss_125. The closure loop runs from h through the follower M2 to x2, through M3 to d3 and back through md and mc to h. Its gain gm3/gm4 is 1 at zero input and rises as the squarer's Iin falls, because M4's current falls and M3's rises: at Ix = -5 uA and Iy = 0 each squarer's M4 carries 2.8 uA and M3 7.8 uA at tt_27, a gain of 1.69. Without C3 the closure loops' poles at h and d3 (about 26 and 29 MHz there) lie on the follower loops' crossing, the two kinds of loop resonate together, and for Ix below about -4 uA both squarers oscillate in antiphase at about 40 MHz with Iout swinging some 20 uA peak to peak. C3, an nfet gate capacitor of 3.2 x 3.2 um (66 to 70 fF in inversion at 1 V over the corners), makes h the dominant pole of the closure loop. The loop ledger holds each loop alone at the ac bench's bias and is met with or without C3, so it cannot show that the block settles; the settle bench does, and the run above gives at most 0.0059 nA of Iout over the last 200 ns at every corner and each of Iy = -5, 0 and 5 uA. In scratch transients of the same schematic (trim codes at zero, the same 50 nA pulse), Ix = -4, -3, -2 and 5 uA with Iy = -5, 0 and 5 uA settle alike at ss_m40 and fs_m40. The margin is thin over mismatch and at the cold corners. In `signoff sim` of the settle bench on the same tree with 8 mismatch samples at tt_27 and at ss_m40 (Iy = -5 and 0 uA), every sample meets the row, but sample 7 at ss_m40 with Iy = -5 uA keeps 18.1 nA over the last 200 ns, its ring decaying with a time constant of about 3.5 us. The ac response at Ix = -5 uA and Iy = -5 uA still rises by 24 to 27 dB near the ring's frequency at the cold corners and tt_27 (scratch ac decks, trim codes at zero). More capacitance at h buys little: 40 fF more lowers that rise to 17 to 19 dB and the bandwidth to 51.3 MHz at ss_125. A series RC at h damps it better, 100 fF in series with 40 kOhm as ideal elements giving 11 to 12 dB and 51.3 MHz, but the design tables have no resistor device yet, and the bandwidth row then has almost no margin left.
 
 The ac response still rises by 10.9 to 12.3 dB at 36 to 45 MHz at every corner, where the follower and closure loops meet, so the peaking row stays open. A capacitance at the ix pin damps it too: 1 pF gives 1.6 to 3.0 dB, but takes the bandwidth under its row (see Results). The attempts below were made against the peaking row on the schematic of commit e5bbed0, before C3, by adding ideal elements to the ac deck at tt_27 with every trim code at its zero and Iy = 5 uA, each at the four follower drains unless named otherwise.
 
