@@ -59,3 +59,33 @@ def run_deck(folder, section, temp, body, control, seed=None):
 def flat(parts):
     """Instances of the block's devices with vss written as ground."""
     return re.sub(r" vss( |$)", r" 0\1", "\n".join(netlist.instances(parts)), flags=re.M)
+
+
+def measure_figures(command, folder, monkeypatch, capsys):
+    """Runs a lazcell.measure command on a folder that stands for a bench's run, which must pass, and
+    returns every printed figure by name."""
+    from lazcell import measure
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main([command]) == 0
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    figures = {name: float(value) for name, value in pairs}
+    assert len(figures) == len(pairs), f"a figure printed twice in {pairs}"
+    return figures
+
+
+def measure_figure(command, name, folder, monkeypatch, capsys):
+    """Runs a lazcell.measure command that prints one figure, name, and returns it."""
+    figures = measure_figures(command, folder, monkeypatch, capsys)
+    assert list(figures) == [name]
+    return figures[name]
+
+
+def measure_failure(command, folder, monkeypatch, capsys):
+    """Runs a lazcell.measure command that must fail, printing nothing, and returns its message."""
+    from lazcell import measure
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main([command]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure: ")
+    return captured.err

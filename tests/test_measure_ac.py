@@ -5,7 +5,7 @@ import subprocess
 import numpy
 import pytest
 
-from lazcell import measure
+from conftest import measure_failure, measure_figures
 
 # the bench's sweep, ac dec 20 1k 10g
 FREQUENCY = 1e3 * 10 ** (numpy.arange(141) / 20)
@@ -17,19 +17,11 @@ def write(folder, response, frequency=FREQUENCY):
 
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["ac"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    return measure_figures("ac", folder, monkeypatch, capsys)
 
 
 def failure(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["ac"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure: ")
-    return captured.err
+    return measure_failure("ac", folder, monkeypatch, capsys)
 
 
 def pole(corner_hz, frequency=FREQUENCY):

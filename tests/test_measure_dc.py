@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from conftest import measure_failure
 from lazcell import measure
 from lazcell.measure import nonlinearity_pct, product_slope, quadrant_gains, read_grid
 
@@ -138,12 +139,7 @@ def short_row(lines):
 
 
 def failure(folder, monkeypatch, capsys, command="dc"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main([command]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure: ")
-    return captured.err
+    return measure_failure(command, folder, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("bad", ["dc.dat", "dc_untrimmed.dat"])

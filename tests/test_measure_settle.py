@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from lazcell import measure
+from conftest import measure_failure, measure_figure
 
 # the bench's record: 2 us at steps of 0.2 ns
 TIME = numpy.arange(10001) * 0.2e-9
@@ -12,20 +12,11 @@ def write(folder, value, time=TIME):
 
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["settle"]) == 0
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "iout_pp_na"
-    return float(value)
+    return measure_figure("settle", "iout_pp_na", folder, monkeypatch, capsys)
 
 
 def failure(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["settle"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure: ")
-    return captured.err
+    return measure_failure("settle", folder, monkeypatch, capsys)
 
 
 def ring(amplitude, frequency=40e6, offset=-1e-7):

@@ -7,7 +7,7 @@ import numpy
 import pytest
 from spicelib import RawWrite, Trace
 
-from lazcell import measure
+from conftest import measure_failure, measure_figure
 
 # the bench's grid, tran 15.625n 10u after linearize
 STEP = 15.625e-9
@@ -37,21 +37,11 @@ def exact(harmonics):
 
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["thd"]) == 0
-    [line] = capsys.readouterr().out.splitlines()
-    name, value = line.split(" = ")
-    assert name == "thd_pct"
-    return float(value)
+    return measure_figure("thd", "thd_pct", folder, monkeypatch, capsys)
 
 
 def failure(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    assert measure.main(["thd"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure: ")
-    return captured.err
+    return measure_failure("thd", folder, monkeypatch, capsys)
 
 
 # 1.2^2 + 1.5^2 + 0.3^2 + 0.2^2 is 3.82 (%^2), and the ninth harmonic makes up the rest of the total.

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from lazcell import search
+from lazcell import measure, search
 from lazcell.symbol import pin_positions
 
 SIZING = Path("design/multiplier/sizing.toml")
@@ -21,10 +21,10 @@ SWEEP = "ac dec 20 1k 10g"
 PERIOD_NS = 1000
 TRANSIENT = f"tran {PERIOD_NS / 64:g}n {10 * PERIOD_NS:g}n 0 {PERIOD_NS / 64:g}n"
 # settling: a 50 nA pulse of 2 ns on Ix at -5 uA, 100 ns after the operating point, then 2 us at steps
-# of at most 0.2 ns, short enough to follow a loop that rings at 20 to 50 MHz
+# no longer than lazcell.measure settle accepts (0.2 ns), short enough to follow a ring at 20 to 50 MHz
 SETTLE_IX_UA = -5
 SETTLE_PULSE_NA = 50
-SETTLE = "tran 0.2n 2u 0 0.2n"
+SETTLE = f"tran {measure.SETTLE_STEP_S * 1e9:g}n 2u 0 {measure.SETTLE_STEP_S * 1e9:g}n"
 
 
 def escape(text):
