@@ -2,7 +2,7 @@
 
 The multiplier of `xschem/multiplier.sch` holds the core of the hand analysis at the sizes of `design/multiplier/sizing.toml` and four trim DACs of 13, 13, 14 and 11 bits (sign bit included), 770 nfet and pfet devices in all, six of them gate capacitors (C1, C2 and C3 of each squarer). Every trim sums its set bits at one node, and a sign bit sends the sum into one of two nfet diodes. trim_a and trim_b add that current to h of their squarer and take the same from d3 (or the reverse), trim_bal adds to or takes from squarer b's loop bias and both its feeds, and trim_out sources into out or sinks from it. A steering DAC about a fixed half, as first drawn, left a floating tap at every bit that ngspice could not follow from one code to the next, and its fixed half shortened the dead-zone margin; with signed input trims the hand analysis's dead-zone ledger is met (78 nA at fs_m40).
 
-Each squarer follower (M1, M2) is held by a flipped voltage follower whose loop has its dominant pole at the follower's drain. An nfet gate capacitor of 6 x 6 um in inversion (C1, C2, gate at d1 or d2, source and drain at vss) sits at each of those drains, sized by the hand analysis's loop ledger for 63 degrees of phase margin at ss_125 with each loop taken alone. A smaller one of 3.2 x 3.2 um at h of each squarer (C3: c3a, c3b) makes h the dominant pole of the squarer's closure loop. With C3 the block settles over its input range at every corner; without it, it oscillates for Ix below about -4 uA (see Damping).
+Each squarer follower (M1, M2) is held by a flipped voltage follower whose loop has its dominant pole at the follower's drain. An nfet gate capacitor of 6 x 6 um in inversion (C1, C2, gate at d1 or d2, source and drain at vss) sits at each of those drains, sized by the hand analysis's loop ledger for 63 degrees of phase margin at ss_125 with each loop taken alone. A smaller one of 3.2 x 3.2 um at h of each squarer (C3: c3a, c3b) makes h the dominant pole of the squarer's closure loop. With C3 the nominal block settles over its input range at every corner; without it, it oscillates for Ix below about -4 uA. Over mismatch it does not settle: at ss_m40 with Ix = Iy = -5 uA, samples 36 and 38 fail the row settling_mismatch with a growing ring (see Damping).
 
 ## Results
 
@@ -63,7 +63,7 @@ The locked row (within +-0.4 uA) is missed at tt_27, tt_m40 and ss_m40, and the 
 
 ## Damping
 
-Each squarer holds three loops. Each follower loop (M1 or M2 with its level shift and feedback device) has its dominant pole at the follower's drain, where C1 or C2 sits, below the level shift's pole; without them these loops are unstable on their own (4.4 degrees in the loop ledger), and with them the ledger gives 63 degrees at ss_125. The closure loop runs from h through the follower M2 to x2, through M3 to d3 and back through md and mc to h. Its gain gm3/gm4 is 1 at zero input and rises as the squarer's Iin falls, because M4's current falls and M3's rises: at Ix = -5 uA and Iy = 0 each squarer's M4 carries 2.8 uA and M3 7.8 uA at tt_27, a gain of 1.69. Without C3 the closure loops' poles at h and d3 (about 26 and 29 MHz there) lie on the follower loops' crossing, the two kinds of loop resonate together, and for Ix below about -4 uA both squarers oscillate in antiphase at about 40 MHz with Iout swinging some 20 uA peak to peak. C3, an nfet gate capacitor of 3.2 x 3.2 um (66 to 70 fF in inversion at 1 V over the corners), makes h the dominant pole of the closure loop. The loop ledger holds each loop alone at the ac bench's bias and is met with or without C3, so it cannot show that the block settles; the settle bench does, and the run above gives at most 0.0059 nA of Iout over the last 200 ns at every corner and each of Iy = -5, 0 and 5 uA. In scratch transients of the same schematic (trim codes at zero, the same 50 nA pulse), Ix = -4, -3, -2 and 5 uA with Iy = -5, 0 and 5 uA settle alike at ss_m40 and fs_m40. The margin is thin over mismatch and at the cold corners. In `signoff sim` of the settle bench on the same tree with 8 mismatch samples at tt_27 and at ss_m40 (Iy = -5 and 0 uA), every sample meets the row, but sample 7 at ss_m40 with Iy = -5 uA keeps 18.1 nA over the last 200 ns, its ring decaying with a time constant of about 3.5 us. The ac response at Ix = -5 uA and Iy = -5 uA still rises by 24 to 27 dB near the ring's frequency at the cold corners and tt_27 (scratch ac decks, trim codes at zero). More capacitance at h buys little: 40 fF more lowers that rise to 17 to 19 dB and the bandwidth to 51.3 MHz at ss_125. A series RC at h damps it better, 100 fF in series with 40 kOhm as ideal elements giving 11 to 12 dB and 51.3 MHz, but the design tables have no resistor device yet, and the bandwidth row then has almost no margin left.
+Each squarer holds three loops. Each follower loop (M1 or M2 with its level shift and feedback device) has its dominant pole at the follower's drain, where C1 or C2 sits, below the level shift's pole; without them these loops are unstable on their own (4.4 degrees in the loop ledger), and with them the ledger gives 63 degrees at ss_125. The closure loop runs from h through the follower M2 to x2, through M3 to d3 and back through md and mc to h. Its gain gm3/gm4 is 1 at zero input and rises as the squarer's Iin falls, because M4's current falls and M3's rises: at Ix = -5 uA and Iy = 0 each squarer's M4 carries 2.8 uA and M3 7.8 uA at tt_27, a gain of 1.69. Without C3 the closure loops' poles at h and d3 (about 26 and 29 MHz there) lie on the follower loops' crossing, the two kinds of loop resonate together, and for Ix below about -4 uA both squarers oscillate in antiphase at about 40 MHz with Iout swinging some 20 uA peak to peak. C3, an nfet gate capacitor of 3.2 x 3.2 um (66 to 70 fF in inversion at 1 V over the corners), makes h the dominant pole of the closure loop. The loop ledger holds each loop alone at the ac bench's bias and is met with or without C3, so it cannot show that the block settles; the settle bench does, and the run above gives at most 0.0059 nA of Iout over the last 200 ns at every corner and each of Iy = -5, 0 and 5 uA. In scratch transients of the same schematic (trim codes at zero, the same 50 nA pulse), Ix = -4, -3, -2 and 5 uA with Iy = -5, 0 and 5 uA settle alike at ss_m40 and fs_m40. Over mismatch the block fails. In `signoff sim signoff/multiplier.toml settle --corner ss_m40` on the tree of commit 3ae455f, which runs the row settling_mismatch (40 samples, Ix = Iy = -5 uA, trim codes at zero), samples 36 and 38 fail: their rings at 47 MHz grow, and sample 36 keeps 356 nA over the last 200 ns (41 nA at 0.4 us, 208 nA at 1.6 us). Sample 7 keeps 18.1 nA and sample 31 8.5 nA; the other 36 samples keep at most 1.1 nA. The ac response at Ix = -5 uA and Iy = -5 uA still rises by 24 to 27 dB near the ring's frequency at the cold corners and tt_27 (scratch ac decks, trim codes at zero). More capacitance at h buys little: 40 fF more lowers that rise to 17 to 19 dB and the bandwidth to 51.3 MHz at ss_125. A series RC at h damps it better, 100 fF in series with 40 kOhm as ideal elements giving 11 to 12 dB and 51.3 MHz, but the design tables have no resistor device yet, and the bandwidth row then has almost no margin left.
 
 The ac response still rises by 10.9 to 12.3 dB at 36 to 45 MHz at every corner, where the follower and closure loops meet, so the peaking row stays open. A capacitance at the ix pin damps it too: 1 pF gives 1.6 to 3.0 dB, but takes the bandwidth under its row (see Results). The attempts below were made against the peaking row on the schematic of commit e5bbed0, before C3, by adding ideal elements to the ac deck at tt_27 with every trim code at its zero and Iy = 5 uA, each at the four follower drains unless named otherwise.
 
