@@ -559,3 +559,47 @@ def test_output_path_delays_against_an_ac_run(tmp_path, table, name):
     assert difference == pytest.approx(expected, rel=0.25)
     for path in "ab":
         assert hand[path] == pytest.approx(simulated[path], rel=0.25)
+
+
+# the damping of the follower loops: a capacitor in series with a triode nfet
+
+@pytest.mark.parametrize("name", ["tt_27", "ss_125"])
+def test_damping_resistance_against_an_op_run(tmp_path, table, name):
+    # r1a alone with its gate at vdd and 10 mV across it; the square law's resistance must hold within 30 %,
+    # which a factor of 2 or the overdrive taken from the wrong end of the supply would not
+    corner = corner_of(table, name)
+    part = design.device("r1a")
+    hand = corner.triode_ohms(part, corner.vdd)
+    simulated = simulate_ohms(tmp_path / f"triode_{name}", corner, part)
+    print(f"r1a at {name}: square law {hand / 1e3:.1f} kOhm, op run {simulated / 1e3:.1f} kOhm")
+    assert hand == pytest.approx(simulated, rel=0.3)
+
+
+def simulate_ohms(folder, corner, part):
+    body = "\n".join(["Vdd vdd 0 1.8", "Ve e1a 0 0.01", flat([part])])
+    folder = simulate(folder, corner, body, ["op", "let r = 0.01 / -i(ve)", "wrdata ohms.dat r"])
+    return float(numpy.loadtxt(folder / "ohms.dat")[1])
+
+
+def test_triode_resistance_fails_when_the_device_is_off(table):
+    corner = corner_of(table, "tt_27")
+    with pytest.raises(LedgerError, match="not on"):
+        corner.triode_ohms(design.device("r1a"), 0.3)
+
+
+def test_damped_node_by_hand():
+    # 1 uS on 10 fF, with 300 fF through 20 kOhm: far apart, the poles are g/(C + Cn) and (C + Cn)/(R C Cn)
+    poles, zero = ledgers.damped_node(1e-6, 10.0, 300.0, 20e3)
+    hand_low = 1e-6 / (2 * math.pi * 310e-15) / 1e6
+    hand_high = 310e-15 / (2 * math.pi * 20e3 * 300e-15 * 10e-15) / 1e6
+    assert poles[0] == pytest.approx(hand_low, rel=0.02)
+    assert poles[1] == pytest.approx(hand_high, rel=0.02)
+    assert zero == pytest.approx(1 / (2 * math.pi * 20e3 * 300e-15) / 1e6, rel=1e-9)
+
+
+def test_a_zero_on_a_pole_cancels_it():
+    alone = ledgers.phase_margin(100.0, [1.0, 200.0])
+    assert ledgers.phase_margin(100.0, [1.0, 50.0, 200.0], [50.0]) == pytest.approx(alone, abs=1e-6)
+    # a zero below the crossing adds phase, one far above it adds almost none
+    assert ledgers.phase_margin(100.0, [1.0, 100.0, 200.0], [60.0]) > ledgers.phase_margin(100.0, [1.0, 100.0, 200.0])
+    assert ledgers.phase_margin(100.0, [1.0, 200.0], [1e6]) == pytest.approx(alone, abs=0.1)

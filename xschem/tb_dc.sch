@@ -258,6 +258,10 @@ C {code_shown.sym} -400 600 0 0 {name=nodesets only_toplevel=false value=".nodes
 .nodeset v(xdut.d2b)=1.3796
 .nodeset v(xdut.d3a)=0.7058
 .nodeset v(xdut.d3b)=0.7053
+.nodeset v(xdut.e1a)=0.0000
+.nodeset v(xdut.e1b)=0.0000
+.nodeset v(xdut.e2a)=0.0000
+.nodeset v(xdut.e2b)=0.0000
 .nodeset v(xdut.g)=1.0434
 .nodeset v(xdut.ha)=1.0420
 .nodeset v(xdut.hb)=1.0422

@@ -65,6 +65,7 @@ SIZES = {
     "fvf_follower": ("pfet", 8.0, 0.5),
     "compensation": ("nfet", 6.0, 6.0),    # gate capacitor at a follower's drain, in inversion
     "closure_compensation": ("nfet", 3.2, 3.2),  # gate capacitor at h, in inversion
+    "damping": ("nfet", 0.42, 2.0),        # triode nfet, gate at vdd, in series with C1 or C2
     "gate_level": ("nfet", 0.42, 4.0),     # loop gate diode
     "bias_vcp": ("pfet", 0.6, 2.0),
     "bias_vcn": ("nfet", 0.42, 4.0),
@@ -128,8 +129,10 @@ def squarer(tag, sizes=None):
         sized(f"m6{tag}", "feedback", 1, "follower", node("x2"), node("s2"), VSS, "FVF feedback of m2, sinks x2"),
         sized(f"m7{tag}", "shift", 1, "follower", VDD, node("d1"), node("s1"), "level shift from d1 to the gate of m5"),
         sized(f"m8{tag}", "shift", 1, "follower", VDD, node("d2"), node("s2"), "level shift from d2 to the gate of m6"),
-        sized(f"c1{tag}", "compensation", 1, "compensation", VSS, node("d1"), VSS, "damps the follower loop at d1"),
-        sized(f"c2{tag}", "compensation", 1, "compensation", VSS, node("d2"), VSS, "damps the follower loop at d2"),
+        sized(f"c1{tag}", "compensation", 1, "compensation", node("e1"), node("d1"), node("e1"),
+              "damps the follower loop at d1, through r1"),
+        sized(f"c2{tag}", "compensation", 1, "compensation", node("e2"), node("d2"), node("e2"),
+              "damps the follower loop at d2, through r2"),
         sized(f"n7{tag}", "reference", 2, "dc", node("s1"), "ib", VSS, "bias of the level shift m7"),
         sized(f"n8{tag}", "reference", 2, "dc", node("s2"), "ib", VSS, "bias of the level shift m8"),
         sized(f"pfh{tag}", "source", 3, "dc", node("yfh"), "pr", VDD, "standing feed of h, IB/2 less the standing output"),
@@ -230,14 +233,21 @@ def closure_compensation(sizes=None):
                   "damps the closure loop at h") for tag in "ab"]
 
 
+def follower_damping(sizes=None):
+    """The triode nfet between the channel of each C1 and C2 and vss: a zero in each follower loop."""
+    sized = partial(unit, sizes or SIZES)
+    return [sized(f"r{index}{tag}", "damping", 1, "compensation", f"e{index}{tag}", VDD, VSS,
+                  f"series resistance of c{index}{tag}") for tag in "ab" for index in (1, 2)]
+
+
 def build(sizes=None, cascoded_inverter_input=False):
     """Every device of the block, with some unit sizes replaced where sizes names them."""
     sizes = {**SIZES, **(sizes or {})}
-    # the capacitors at h come last, so that the mismatch ledgers' draws of every other device, which
-    # follow the order of this list, stay as they were before they were added
+    # the capacitors at h and the resistors of C1 and C2 come last, so that the mismatch ledgers' draws of
+    # every other device, which follow the order of this list, stay as they were before they were added
     return (reference(sizes) + squarer("a", sizes) + squarer("b", sizes)
             + output(sizes, cascoded_inverter_input) + input_stage("x", sizes) + input_stage("y", sizes)
-            + closure_compensation(sizes))
+            + closure_compensation(sizes) + follower_damping(sizes))
 
 
 DEVICES = build()

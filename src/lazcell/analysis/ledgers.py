@@ -111,6 +111,14 @@ class Corner:
         slope = (self.vgs(part, current + step) - self.vgs(part, current - step)) / (2 * step * 1e-6)
         return 1.0 / slope
 
+    def triode_ohms(self, part, vgs):
+        """Resistance of a device at no drain-source voltage and a gate-source voltage, from the fitted square law."""
+        record = self.record(part)
+        overdrive = vgs - record.vth
+        if overdrive <= 0:
+            raise LedgerError(f"{part.name} is not on at {self.name} ({vgs:g} V against {record.vth:.3f} V)")
+        return 1.0 / (record.kp * 1e-6 * part.units * part.w / part.l * overdrive)
+
     def inversion(self, part, current):
         record = self.record(part)
         specific = 2 * SLOPE * record.kp * (part.width / part.l) * self.ut ** 2
@@ -705,15 +713,27 @@ def pole_ledger(all_corners):
     return judge(ledger, 2, POLE_MIN_MHZ, where=(0, 1))
 
 
-def phase_margin(gain, poles_mhz):
-    """Phase margin of a loop of dc gain above one with real poles, in degrees; 180 where it never crosses."""
+def phase_margin(gain, poles_mhz, zeros_mhz=()):
+    """Phase margin in degrees of a loop of dc gain above one with real poles and zeros in the left half-plane;
+    180 where it never crosses."""
     def magnitude(frequency):
-        return gain / math.prod(math.hypot(1.0, frequency / pole) for pole in poles_mhz)
+        return (gain * math.prod(math.hypot(1.0, frequency / zero) for zero in zeros_mhz)
+                / math.prod(math.hypot(1.0, frequency / pole) for pole in poles_mhz))
 
     if magnitude(0.0) <= 1.0:
         return 180.0
     crossing = brentq(lambda frequency: magnitude(frequency) - 1.0, 0.0, 1e6 * max(poles_mhz))
-    return 180.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles_mhz)
+    return (180.0 - sum(math.degrees(math.atan(crossing / pole)) for pole in poles_mhz)
+            + sum(math.degrees(math.atan(crossing / zero)) for zero in zeros_mhz))
+
+
+def damped_node(conductance, c_node_ff, c_damping_ff, ohms):
+    """(poles, zero) in MHz of a node of conductance and capacitance that also holds a capacitor in series with a
+    resistor: (g + s Cn)(1 + s R C) + s C = 0 gives the poles, 1/(R C) the zero."""
+    cn, c = c_node_ff * 1e-15, c_damping_ff * 1e-15
+    roots = numpy.roots([ohms * c * cn, conductance * ohms * c + cn + c, conductance])
+    poles = sorted(abs(root.real) / (2 * math.pi) / 1e6 for root in roots)
+    return poles, 1.0 / (2 * math.pi * ohms * c) / 1e6
 
 
 def loops(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
@@ -726,20 +746,22 @@ def loops(corner, ix=AC_BIAS[0], iy=AC_BIAS[1]):
     for tag in "ab":
         i3, i4 = flow[f"m3{tag}"], flow[f"m4{tag}"]
         result[f"closure {tag}"] = (gm(f"m3{tag}", i3) / gm(f"m4{tag}", i4),
-                                    [node_poles[f"h{tag}"], node_poles[f"d3{tag}"], node_poles[f"x2{tag}"]])
-        for source, follower, other, feedback, shift, feed, drain, damping in (
-                ("x1", "m1", "m4", "m5", "m7", "pf1", "s1", "c1"), ("x2", "m2", "m3", "m6", "m8", "pf2", "s2", "c2")):
+                                    [node_poles[f"h{tag}"], node_poles[f"d3{tag}"], node_poles[f"x2{tag}"]], [])
+        for source, follower, other, feedback, shift, feed, drain, damping, series in (
+                ("x1", "m1", "m4", "m5", "m7", "pf1", "s1", "c1", "r1"),
+                ("x2", "m2", "m3", "m6", "m8", "pf2", "s2", "c2", "r2")):
             current = flow[f"{follower}{tag}"]
             g_follower = gm(f"{follower}{tag}", current)
             g_other = gm(f"{other}{tag}", flow[f"{other}{tag}"])
             g_feedback = gm(f"{feedback}{tag}", flow[f"{feedback}{tag}"])
             g_drain = (corner.lambda_(part(f"{feed}{tag}")) + corner.lambda_(part(f"{follower}{tag}"))) * current * 1e-6
-            c_drain = node_capacitance(corner, gates=[f"{shift}{tag}", f"{damping}{tag}"],
-                                       drains=[f"{follower}{tag}", f"{feed}{tag}"])
+            c_drain = node_capacitance(corner, gates=[f"{shift}{tag}"], drains=[f"{follower}{tag}", f"{feed}{tag}"])
+            drain_poles, zero = damped_node(g_drain, c_drain, corner.gate_ff(part(f"{damping}{tag}")),
+                                            corner.triode_ohms(part(f"{series}{tag}"), corner.vdd))
             c_source = node_capacitance(corner, sources=[f"{follower}{tag}", f"{other}{tag}"], drains=[f"{feedback}{tag}"])
             gain = g_feedback * g_follower / (g_follower + g_other) / g_drain
-            result[f"follower {source}{tag}"] = (gain, [pole_mhz(g_drain, c_drain), node_poles[f"{drain}{tag}"],
-                                                        pole_mhz(g_follower + g_other, c_source)])
+            result[f"follower {source}{tag}"] = (gain, [*drain_poles, node_poles[f"{drain}{tag}"],
+                                                        pole_mhz(g_follower + g_other, c_source)], [zero])
     return result
 
 
@@ -750,11 +772,14 @@ def loop_ledger(all_corners):
     for corner in all_corners:
         if corner.name not in POLE_CORNERS:
             continue
-        for name, (gain, loop_poles) in loops(corner).items():
-            ledger.rows.append([corner.name, name, gain, loop_poles[0], phase_margin(gain, loop_poles)])
+        for name, (gain, loop_poles, loop_zeros) in loops(corner).items():
+            ledger.rows.append([corner.name, name, gain, loop_poles[0], phase_margin(gain, loop_poles, loop_zeros)])
     ledger.notes.append("a follower loop has its dominant pole on the follower's drain, set by the output "
-                        "conductance of the follower and its feed; the level shift and the follower's source "
-                        "node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2. "
+                        "conductance of the follower and its feed and by C1 or C2; the triode nfet in series with "
+                        "that capacitor (r1, r2, its resistance from the fitted square law at vdd) adds a zero at "
+                        "1/(R C) and a pole where the capacitor is cut off from the drain's own capacitance. The "
+                        "level shift and the follower's source node add one pole each. A closure loop's gain is "
+                        "gm3/gm4, with the poles of h, d3 and x2. "
                         "The ledger holds each loop alone at the ac bench's bias; the follower and closure "
                         "loops acting together are judged by the settle bench, not here")
     return judge(ledger, 4, PHASE_MARGIN_MIN_DEG, where=(0, 1))

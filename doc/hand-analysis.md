@@ -70,6 +70,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 
 | corner | device | W (um) | L (um) | vth (V) | kp (uA/V2) | lambda (1/V) | cgg (fF/um2) | VGS at 2.5 uA (V) |
 |---|---|---|---|---|---|---|---|---|
+| tt_27 | nfet | 0.420 | 2.000 | 0.530 | 179.994 | 0.139 | 5.789 | 0.888 |
 | tt_27 | nfet | 0.420 | 4.000 | 0.505 | 163.270 | 0.100 | 5.800 | 1.037 |
 | tt_27 | nfet | 1.000 | 1.000 | 0.561 | 189.887 | 0.118 | 5.092 | 0.729 |
 | tt_27 | nfet | 1.000 | 4.000 | 0.536 | 190.259 | 0.042 | 5.616 | 0.856 |
@@ -89,6 +90,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | tt_27 | pfet | 3.000 | 2.000 | 0.979 | 60.004 | 0.024 | 5.198 | 1.218 |
 | tt_27 | pfet | 4.000 | 0.500 | 0.885 | 37.834 | 0.126 | 4.651 | 1.025 |
 | tt_27 | pfet | 8.000 | 0.500 | 0.866 | 24.901 | 0.124 | 4.301 | 0.991 |
+| ss_m40 | nfet | 0.420 | 2.000 | 0.614 | 230.048 | 0.173 | 5.937 | 0.933 |
 | ss_m40 | nfet | 0.420 | 4.000 | 0.594 | 207.529 | 0.073 | 5.827 | 1.068 |
 | ss_m40 | nfet | 1.000 | 1.000 | 0.643 | 254.348 | 0.127 | 5.300 | 0.788 |
 | ss_m40 | nfet | 1.000 | 4.000 | 0.612 | 252.496 | 0.041 | 5.714 | 0.892 |
@@ -108,6 +110,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_m40 | pfet | 3.000 | 2.000 | 1.107 | 79.121 | 0.022 | 5.374 | 1.315 |
 | ss_m40 | pfet | 4.000 | 0.500 | 1.041 | 52.712 | 0.132 | 4.981 | 1.157 |
 | ss_m40 | pfet | 8.000 | 0.500 | 1.030 | 36.860 | 0.130 | 4.655 | 1.132 |
+| ff_m40 | nfet | 0.420 | 2.000 | 0.573 | 300.356 | 0.124 | 5.785 | 0.853 |
 | ff_m40 | nfet | 0.420 | 4.000 | 0.559 | 273.433 | 0.062 | 5.849 | 0.973 |
 | ff_m40 | nfet | 1.000 | 1.000 | 0.603 | 280.915 | 0.130 | 5.259 | 0.742 |
 | ff_m40 | nfet | 1.000 | 4.000 | 0.576 | 282.041 | 0.040 | 5.694 | 0.842 |
@@ -127,6 +130,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ff_m40 | pfet | 3.000 | 2.000 | 1.085 | 82.538 | 0.022 | 5.362 | 1.288 |
 | ff_m40 | pfet | 4.000 | 0.500 | 1.010 | 54.604 | 0.146 | 4.965 | 1.125 |
 | ff_m40 | pfet | 8.000 | 0.500 | 0.998 | 37.375 | 0.148 | 4.645 | 1.100 |
+| ss_125 | nfet | 0.420 | 2.000 | 0.452 | 94.240 | 0.159 | 5.799 | 0.938 |
 | ss_125 | nfet | 0.420 | 4.000 | 0.405 | 87.652 | 0.244 | 5.744 | 1.120 |
 | ss_125 | nfet | 1.000 | 1.000 | 0.505 | 127.405 | 0.110 | 4.926 | 0.709 |
 | ss_125 | nfet | 1.000 | 4.000 | 0.474 | 119.424 | 0.056 | 5.528 | 0.871 |
@@ -146,6 +150,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | ss_125 | pfet | 3.000 | 2.000 | 0.818 | 42.020 | 0.027 | 4.992 | 1.106 |
 | ss_125 | pfet | 4.000 | 0.500 | 0.699 | 25.828 | 0.112 | 4.318 | 0.869 |
 | ss_125 | pfet | 8.000 | 0.500 | 0.676 | 17.066 | 0.109 | 3.981 | 0.827 |
+| sf_125 | nfet | 0.420 | 2.000 | 0.400 | 118.201 | 0.145 | 5.709 | 0.835 |
 | sf_125 | nfet | 0.420 | 4.000 | 0.356 | 103.264 | 0.199 | 5.751 | 1.017 |
 | sf_125 | nfet | 1.000 | 1.000 | 0.449 | 134.827 | 0.110 | 4.900 | 0.647 |
 | sf_125 | nfet | 1.000 | 4.000 | 0.426 | 129.299 | 0.053 | 5.513 | 0.808 |
@@ -165,6 +170,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 | sf_125 | pfet | 3.000 | 2.000 | 0.848 | 42.477 | 0.027 | 4.984 | 1.134 |
 | sf_125 | pfet | 4.000 | 0.500 | 0.734 | 26.127 | 0.117 | 4.308 | 0.903 |
 | sf_125 | pfet | 8.000 | 0.500 | 0.709 | 17.142 | 0.115 | 3.976 | 0.859 |
+| ff_125 | nfet | 0.420 | 2.000 | 0.430 | 137.899 | 0.127 | 5.626 | 0.833 |
 | ff_125 | nfet | 0.420 | 4.000 | 0.385 | 115.944 | 0.167 | 5.746 | 1.009 |
 | ff_125 | nfet | 1.000 | 1.000 | 0.464 | 141.018 | 0.111 | 4.869 | 0.658 |
 | ff_125 | nfet | 1.000 | 4.000 | 0.442 | 136.479 | 0.051 | 5.496 | 0.814 |
@@ -231,8 +237,8 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | m6a | nfet | 12.000 | 0.500 | 1 | follower | x2a | s2a | vss | FVF feedback of m2, sinks x2 |
 | m7a | nfet | 4.000 | 1.000 | 1 | follower | vdd | d1a | s1a | level shift from d1 to the gate of m5 |
 | m8a | nfet | 4.000 | 1.000 | 1 | follower | vdd | d2a | s2a | level shift from d2 to the gate of m6 |
-| c1a | nfet | 6.000 | 6.000 | 1 | compensation | vss | d1a | vss | damps the follower loop at d1 |
-| c2a | nfet | 6.000 | 6.000 | 1 | compensation | vss | d2a | vss | damps the follower loop at d2 |
+| c1a | nfet | 6.000 | 6.000 | 1 | compensation | e1a | d1a | e1a | damps the follower loop at d1, through r1 |
+| c2a | nfet | 6.000 | 6.000 | 1 | compensation | e2a | d2a | e2a | damps the follower loop at d2, through r2 |
 | n7a | nfet | 1.000 | 4.000 | 2 | dc | s1a | ib | vss | bias of the level shift m7 |
 | n8a | nfet | 1.000 | 4.000 | 2 | dc | s2a | ib | vss | bias of the level shift m8 |
 | pfha | pfet | 3.000 | 2.000 | 3 | dc | yfha | pr | vdd | standing feed of h, IB/2 less the standing output |
@@ -251,8 +257,8 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | m6b | nfet | 12.000 | 0.500 | 1 | follower | x2b | s2b | vss | FVF feedback of m2, sinks x2 |
 | m7b | nfet | 4.000 | 1.000 | 1 | follower | vdd | d1b | s1b | level shift from d1 to the gate of m5 |
 | m8b | nfet | 4.000 | 1.000 | 1 | follower | vdd | d2b | s2b | level shift from d2 to the gate of m6 |
-| c1b | nfet | 6.000 | 6.000 | 1 | compensation | vss | d1b | vss | damps the follower loop at d1 |
-| c2b | nfet | 6.000 | 6.000 | 1 | compensation | vss | d2b | vss | damps the follower loop at d2 |
+| c1b | nfet | 6.000 | 6.000 | 1 | compensation | e1b | d1b | e1b | damps the follower loop at d1, through r1 |
+| c2b | nfet | 6.000 | 6.000 | 1 | compensation | e2b | d2b | e2b | damps the follower loop at d2, through r2 |
 | n7b | nfet | 1.000 | 4.000 | 2 | dc | s1b | ib | vss | bias of the level shift m7 |
 | n8b | nfet | 1.000 | 4.000 | 2 | dc | s2b | ib | vss | bias of the level shift m8 |
 | pfhb | pfet | 3.000 | 2.000 | 3 | dc | yfhb | pr | vdd | standing feed of h, IB/2 less the standing output |
@@ -344,6 +350,10 @@ The four trims are DACs of one pfet unit in weak inversion, sized by the mismatc
 | kncy1 | nfet | 4.000 | 0.500 | 1 | cascode | d3b | vci | zp1y | its cascode |
 | c3a | nfet | 3.200 | 3.200 | 1 | compensation | vss | ha | vss | damps the closure loop at h |
 | c3b | nfet | 3.200 | 3.200 | 1 | compensation | vss | hb | vss | damps the closure loop at h |
+| r1a | nfet | 0.420 | 2.000 | 1 | compensation | e1a | vdd | vss | series resistance of c1a |
+| r2a | nfet | 0.420 | 2.000 | 1 | compensation | e2a | vdd | vss | series resistance of c2a |
+| r1b | nfet | 0.420 | 2.000 | 1 | compensation | e1b | vdd | vss | series resistance of c1b |
+| r2b | nfet | 0.420 | 2.000 | 1 | compensation | e2b | vdd | vss | series resistance of c2b |
 
 Every matched pair whose error reaches a squarer's Iin, its gain or out:
 
@@ -464,10 +474,10 @@ The pair sets, with the measured sigma of a copy against its diode and the fit's
 | nonlinearity over mismatch | worst of 20 samples at every corner at most 1.6 % | 9.908 | ff_m40 | missed |
 | dead zone | each squarer's closure current positive at zero input at 3 sigma, with its DACs at full code at 3 sigma | 0.078 | fs_m40, b | met |
 | poles | every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias | 20.795 | ss_125, hb | missed |
-| loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 63.221 | ss_125, follower x1a | met |
+| loops | phase margin of every loop at least 60 degrees at ss_125 and sf_125 | 76.272 | ss_125, follower x1a | met |
 | delay | difference of the output paths' delays within 0.3 ns at the ac bench's bias, every process at 125 C | 0.207 | fs_125 | met |
 | supply | every branch from vdd summed at the worst grid point under 135 uA, every trim at full current | 142.268 | Ix (uA) -5, Iy (uA) -5 | missed |
-| gate area | box estimated from footprints under 2500 um2 | 4427.501 | estimated box | missed |
+| gate area | box estimated from footprints under 2500 um2 | 4446.718 | estimated box | missed |
 
 ### Headroom
 
@@ -606,7 +616,7 @@ Target: each loop pair on one source node, so the threshold shifts cancel exactl
 | sf_125 | -5 | 0.259 | 0.149 | 0.000 |
 | sf_125 | +0 | 0.259 | 0.259 | 0.000 |
 | sf_125 | +5 | 0.259 | 0.366 | 0.000 |
-| fs_m40 | -5 | 0.198 | 0.116 | 0.000 |
+| fs_m40 | -5 | 0.198 | 0.116 | 1.110e-13 |
 | fs_m40 | +0 | 0.198 | 0.198 | 0.000 |
 | fs_m40 | +5 | 0.198 | 0.278 | 0.000 |
 | fs_125 | -5 | 0.278 | 0.168 | 0.000 |
@@ -920,24 +930,24 @@ A node's pole is the conductance of the device that holds it over the gate, sour
 
 ### Loops
 
-Target: phase margin of every loop at least 60 degrees at ss_125 and sf_125. Verdict: met, worst 63.221 at ss_125, follower x1a.
+Target: phase margin of every loop at least 60 degrees at ss_125 and sf_125. Verdict: met, worst 76.272 at ss_125, follower x1a.
 
 | corner | loop | dc gain | first pole (MHz) | phase margin (deg) |
 |---|---|---|---|---|
 | ss_125 | closure a | 0.601 | 35.265 | 180.000 |
-| ss_125 | follower x1a | 231.285 | 0.154 | 63.221 |
-| ss_125 | follower x2a | 176.501 | 0.154 | 64.171 |
+| ss_125 | follower x1a | 231.285 | 0.154 | 76.272 |
+| ss_125 | follower x2a | 176.501 | 0.154 | 92.415 |
 | ss_125 | closure b | 1.664 | 20.795 | 93.620 |
-| ss_125 | follower x1b | 176.501 | 0.154 | 64.171 |
-| ss_125 | follower x2b | 231.285 | 0.154 | 63.221 |
+| ss_125 | follower x1b | 176.501 | 0.154 | 92.415 |
+| ss_125 | follower x2b | 231.285 | 0.154 | 76.272 |
 | sf_125 | closure a | 0.594 | 36.711 | 180.000 |
-| sf_125 | follower x1a | 240.261 | 0.149 | 63.822 |
-| sf_125 | follower x2a | 184.617 | 0.149 | 64.516 |
+| sf_125 | follower x1a | 240.261 | 0.148 | 90.174 |
+| sf_125 | follower x2a | 184.617 | 0.148 | 96.059 |
 | sf_125 | closure b | 1.685 | 21.381 | 92.612 |
-| sf_125 | follower x1b | 184.617 | 0.149 | 64.516 |
-| sf_125 | follower x2b | 240.261 | 0.149 | 63.822 |
+| sf_125 | follower x1b | 184.617 | 0.148 | 96.059 |
+| sf_125 | follower x2b | 240.261 | 0.148 | 90.174 |
 
-A follower loop has its dominant pole on the follower's drain, set by the output conductance of the follower and its feed; the level shift and the follower's source node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2. The ledger holds each loop alone at the ac bench's bias; the follower and closure loops acting together are judged by the settle bench, not here.
+A follower loop has its dominant pole on the follower's drain, set by the output conductance of the follower and its feed and by C1 or C2; the triode nfet in series with that capacitor (r1, r2, its resistance from the fitted square law at vdd) adds a zero at 1/(R C) and a pole where the capacitor is cut off from the drain's own capacitance. The level shift and the follower's source node add one pole each. A closure loop's gain is gm3/gm4, with the poles of h, d3 and x2. The ledger holds each loop alone at the ac bench's bias; the follower and closure loops acting together are judged by the settle bench, not here.
 
 ### Delay
 
@@ -965,22 +975,22 @@ Branches at the worst point: ib source of the bench 10, pg 2.5, prl 1.25, mvcp 1
 
 ### Gate area
 
-Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4427.501 at estimated box.
+Target: box estimated from footprints under 2500 um2. Verdict: missed, worst 4446.718 at estimated box.
 
 | group | gate area (um2) | footprints (um2) |
 |---|---|---|
 | bias | 94.120 | 181.122 |
 | cascode | 97.000 | 311.659 |
-| compensation | 164.480 | 201.424 |
+| compensation | 167.840 | 211.640 |
 | dc | 234.000 | 429.376 |
 | follower | 48.000 | 108.558 |
 | loop | 96.000 | 172.574 |
 | signal | 99.000 | 302.220 |
-| trim | 571.158 | 1170.944 |
-| all | 1403.758 | 2877.876 |
-| estimated box |  | 4427.501 |
+| trim | 571.158 | 1173.218 |
+| all | 1407.118 | 2890.366 |
+| estimated box |  | 4446.718 |
 
-Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.77 of the 2500 um2 row and 2.95 of the 1500 um2 stretch row.
+Each unit's footprint is the bounding box that Magic's generator draws without a guard ring; the trims take the block's ratio of footprint to gate area, and the box is the footprints over a fill of 0.65, which leaves room for routing, one p-tap ring, one n-well with its n-tap ring and tap strips. The box is 1.78 of the 2500 um2 row and 2.96 of the 1500 um2 stretch row.
 
 ## Checks against ngspice
 
@@ -994,16 +1004,16 @@ Each attempt below changes the chosen sizes in one way and runs every ledger aga
 
 | attempt | change | headroom | inversion | body | square law | gain over temperature | linear feedthrough | mismatch pairs | untrimmed mismatch | trims | trim residual | offset | nonlinearity over mismatch | dead zone | poles | loops | delay | supply | gate area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.908 | 0.078 * | 20.795 | 63.221 * | 0.207 * | 142.268 | 4427.501 |
-| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 130.328 * | 0.637 * | 0.196 * | 550.804 * | 0.332 | 10.115 | 0.077 * | 20.923 | 63.450 * | 0.207 * | 142.268 | 4412.453 |
-| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 153.227 * | 0.736 * | 0.196 * | 552.888 * | 0.370 | 10.931 | 0.005 * | 29.672 | 74.313 * | 0.207 * | 142.988 | 4327.949 |
-| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 125.402 * | 0.676 * | 0.196 * | 712.287 * | 0.348 | 10.101 | 0.126 * | 20.795 | 63.221 * | 0.876 | 141.468 | 4416.054 |
-| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.521 * | 0.196 * | 341.020 * | 0.250 * | 6.021 | 0.307 * | 10.915 | 63.221 * | 0.207 * | 137.708 | 4515.838 |
-| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.909 | 0.078 * | 20.795 | 69.205 * | 0.207 * | 142.268 | 4407.451 |
-| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.551 * | 0.196 * | 412.840 * | 0.268 * | 6.263 | 0.246 * | 17.532 | 63.221 * | 0.207 * | 138.668 | 4440.710 |
-| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 124.415 * | 0.591 * | 0.196 * | 514.888 * | 0.306 * | 9.502 | 0.160 * | 12.143 | 63.221 * | 2.295 | 136.668 | 4365.528 |
-| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 99.894 * | 0.462 * | 0.196 * | 306.398 * | 0.228 * | 4.550 | 0.404 * | 10.915 | 63.221 * | 2.295 | 131.708 * | 4459.768 |
-| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 99.894 * | 0.377 * | 0.196 * | 120.940 * | 0.179 * | 2.788 | 0.599 * | 5.066 | 63.221 * | 5.453 | 126.588 * | 4772.707 |
+| chosen sizes |  | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.908 | 0.078 * | 20.795 | 76.272 * | 0.207 * | 142.268 | 4446.718 |
+| higher loop overdrive | loop unit W = 0.8 um | -0.075 | 3.924 | 1.110e-13 * | 2.042 | 0.923 | 3.718 | 130.328 * | 0.637 * | 0.196 * | 550.804 * | 0.332 | 10.115 | 0.077 * | 20.923 | 75.674 * | 0.207 * | 142.268 | 4431.675 |
+| shorter loop devices | loop unit W = 0.5 um, L = 2 um | -0.047 | 2.908 | 1.110e-13 * | 1.389 | 1.042 * | 3.158 | 153.227 * | 0.736 * | 0.196 * | 552.888 * | 0.370 | 10.931 | 0.005 * | 29.672 | 78.227 * | 0.207 * | 142.988 | 4347.317 |
+| cascoded inverter input | mob through a delay cascode like moa | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.036 * | 1.893 | 125.402 * | 0.676 * | 0.196 * | 712.287 * | 0.348 | 10.101 | 0.126 * | 20.795 | 76.272 * | 0.876 | 141.468 | 4435.202 |
+| larger input units | pin unit 2 x 2 um, input pfet unit 4 x 1 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.521 * | 0.196 * | 341.020 * | 0.250 * | 6.021 | 0.307 * | 10.915 | 76.272 * | 0.207 * | 137.708 | 4534.750 |
+| slower feedback, faster shift | feedback unit W = 6 um, shift unit 8 x 0.5 um | -0.052 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.052 | 130.328 * | 0.635 * | 0.196 * | 550.842 * | 0.333 | 9.909 | 0.078 * | 20.795 | 90.582 * | 0.207 * | 142.268 | 4426.689 |
+| input units at the bandwidth's edge | pin unit 1.5 x 1.5 um, input pfet unit 4 x 0.75 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.052 * | 3.051 | 130.328 * | 0.551 * | 0.196 * | 412.840 * | 0.268 * | 6.263 | 0.246 * | 17.532 | 76.272 * | 0.207 * | 138.668 | 4459.733 |
+| larger closure mirrors | closure unit 4 x 2 um, inverter unit 4 x 2 um | -0.047 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 124.415 * | 0.591 * | 0.196 * | 514.888 * | 0.306 * | 9.502 | 0.160 * | 12.143 | 76.272 * | 2.295 | 136.668 | 4384.359 |
+| larger input units and closure mirrors | pin unit 2 x 2 um, input pfet unit 4 x 1 um, closure and inverter units 4 x 2 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.061 | 2.536 | 99.894 * | 0.462 * | 0.196 * | 306.398 * | 0.228 * | 4.550 | 0.404 * | 10.915 | 76.272 * | 2.295 | 131.708 * | 4478.279 |
+| longer input units and closure mirrors | pin unit 2 x 4 um, input pfet unit 4 x 2 um, closure and inverter units 4 x 4 um | -0.042 | 2.993 | 1.110e-13 * | 1.270 | 1.067 | 2.175 | 99.894 * | 0.377 * | 0.196 * | 120.940 * | 0.179 * | 2.788 | 0.599 * | 5.066 | 76.272 * | 5.453 | 126.588 * | 4790.723 |
 
 ## Budget of the nonlinearity over mismatch
 
@@ -1021,4 +1031,4 @@ These ledgers miss their targets with the topology and sizes above. They stay mi
 - nonlinearity over mismatch: worst 9.908 at ff_m40 (worst of 20 samples at every corner at most 1.6 %)
 - poles: worst 20.795 at ss_125, hb (every signal node's pole at least 100 MHz at ss_125 and sf_125, at the ac bench's bias)
 - supply: worst 142.268 at Ix (uA) -5, Iy (uA) -5 (every branch from vdd summed at the worst grid point under 135 uA, every trim at full current)
-- gate area: worst 4427.501 at estimated box (box estimated from footprints under 2500 um2)
+- gate area: worst 4446.718 at estimated box (box estimated from footprints under 2500 um2)
