@@ -1,4 +1,5 @@
-"""Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch, tb_thd.sch and tb_settle.sch.
+"""Types out the multiplier's testbenches, xschem/tb_dc.sch, tb_offset.sch, tb_ac.sch, tb_thd.sch, tb_settle.sch
+and tb_settle_trimmed.sch.
 
 Run from the project's root after xschem/multiplier.py: PYTHONPATH=src python3 xschem/benches.py
 The trim drivers and the control block of each bench but settle hold the trim search of lazcell.search, and its
@@ -133,6 +134,14 @@ def settle_control(trimmed):
     return [".control", SETTLE, "wrdata settle.dat i(vout)", ".endc"]
 
 
+def settle_trimmed_control(trimmed):
+    # the search runs with both inputs at zero, so Ix's -5 uA and the row's Iy are set only after it; the
+    # pulse source is at zero in every dc point and in the transient's operating point
+    return [*opening(), "op", *after_first_run(), "destroy $last",
+            *trim_then_measure(trimmed), f"alter iixbase dc = {SETTLE_IX_UA}u", "alter iiy dc = iy_bias_ua * 1e-6",
+            SETTLE, "wrdata settle.dat i(vout)", ".endc"]
+
+
 # each bench: its title, its control block and how its inputs differ from the dc bench's
 BENCHES = {
     "dc": ("multiplier dc bench: Ix and Iy over the grid, trims found at 27 C", dc_control, {}),
@@ -146,6 +155,11 @@ BENCHES = {
                {"ix": f"dc {SETTLE_IX_UA}u pulse({SETTLE_IX_UA}u {SETTLE_IX_UA + SETTLE_PULSE_NA / 1000:g}u "
                       "100n 0.5n 0.5n 1.5n)",
                 "iy": "\\{iy_ua * 1e-6\\}"}),
+    "settle_trimmed": ("multiplier settle bench with the trim codes found at 27 C: the settle bench's pulse, "
+                       "Ix = -5 uA and the row's Iy, set after the search",
+                       settle_trimmed_control,
+                       {"ix": f"dc 0 pulse(0 {SETTLE_PULSE_NA}n 100n 0.5n 0.5n 1.5n)",
+                        "inputs": ["Iixbase 0 ixs dc 0", ".csparam iy_bias_ua={iy_ua}"]}),
 }
 
 

@@ -62,10 +62,11 @@ The primitives are extracted with wire resistance, so the drop along a mirror's 
 | `ac` | `signoff/multiplier.toml` | the same bias, Ix = 0 with a small-signal current on ix, Iy = 5 uA, `ac dec 20 1k 10g` | `bandwidth_mhz`, `peaking_db` |
 | `thd` | `signoff/multiplier.toml` | Ix a 5 uA-peak 1 MHz sine, Iy from the row's `iy_ua` (-5 and 5 uA), 64 points a period, eight periods recorded after two | `thd_pct` |
 | `settle` | `signoff/multiplier.toml` | Ix = -5 uA with a 50 nA pulse of 2 ns 100 ns after the operating point, Iy from the row's `iy_ua` (-5, 0 and 5 uA for `settling`; -5 uA in 40 mismatch samples at ss_m40 for `settling_mismatch`), 2 us at steps of at most 0.2 ns, every trim code at zero | `iout_pp_na`, the peak-to-peak of Iout over the last 200 ns |
+| `settle_trimmed` | none (see `signoff/pending`) | the settle bench's pulse and inputs, Ix = -5 uA and the row's `iy_ua` set after the trim search at 27 °C | `iout_pp_na` and the trim codes |
 
 In every bench Ix and Iy come from ideal current sources at the pins, and the rows are measured with such sources: capacitance at a pin lowers the bandwidth and a finite source resistance moves the gain, each enough to fail its row at some corners (figures in `doc/multiplier.md`, Results).
 
-Each bench but `settle` first measures the untrimmed block at the corner's temperature, then finds the trim codes at 27 °C with the trim search of `lazcell.search`, prints the codes, their range flags and both temperatures, and measures again at the corner's temperature. `lazcell.measure` is the post script of each (`dc`, `offset`, `ac`, `thd`, `settle`). The settle bench runs no search: its rows hold every trim code at zero, which at the nominal corners lies within a few steps of the search's codes. The thd bench writes the linearized output current to a raw file, and `lazcell.measure thd` takes harmonics 2 to 9 from the FFT of exactly the eight recorded periods. The search takes its operating points as a few dc sweeps of one schedule source that drives the trim pins and the inputs, so that each point starts from the one before. Each run's log holds the search's analysis time between the lines `trim search starts` and `trim search ends`, and `make search-cost` (part of `make test`) prints the search's points times the time of one against the CI budget, from the dc runs of the last sign-off.
+Each bench but `settle` and `settle_trimmed` first measures the untrimmed block at the corner's temperature, then finds the trim codes at 27 °C with the trim search of `lazcell.search`, prints the codes, their range flags and both temperatures, and measures again at the corner's temperature. `lazcell.measure` is the post script of each (`dc`, `offset`, `ac`, `thd`, `settle`). The settle bench runs no search: its rows hold every trim code at zero, which at the nominal corners lies within a few steps of the search's codes. `settle_trimmed` finds the codes in the same way and then runs the settle bench's transient; its 40 searched runs at ss_m40 do not fit the CI budget, so no configuration names it and it was run once on its own (`doc/multiplier.md`, section Damping). The thd bench writes the linearized output current to a raw file, and `lazcell.measure thd` takes harmonics 2 to 9 from the FFT of exactly the eight recorded periods. The search takes its operating points as a few dc sweeps of one schedule source that drives the trim pins and the inputs, so that each point starts from the one before. Each run's log holds the search's analysis time between the lines `trim search starts` and `trim search ends`, and `make search-cost` (part of `make test`) prints the search's points times the time of one against the CI budget, from the dc runs of the last sign-off.
 
 ## Hand analysis
 
