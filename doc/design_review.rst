@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the design review of the plan (DR1 to DR17), of a second review that read the plan and its specification (R2-1 and R2-2) and of the later review rounds of the revised plan (DR18 to DR27), and the findings of the hand analysis and the schematic (HA-1 to HA-5), which changed the architecture. The review findings were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
+The table below holds the findings of the design review of the plan (DR1 to DR17), of a second review that read the plan and its specification (R2-1 and R2-2) and of the later review rounds of the revised plan (DR18 to DR27), and the findings of the hand analysis and the schematic (HA-1 to HA-6), which changed the architecture. The review findings were written from reading the plan. Each row gives the failing case, the fix taken into the design or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row names the part, which stands in ``signoff/pending`` as an ``unbuilt`` row until the landing that builds it.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -182,3 +182,8 @@ The table below holds the findings of the design review of the plan (DR1 to DR17
      - The closure loop's gain rises as Iin falls, and near Ix = −5 uA the follower and closure loops resonated into an oscillation.
      - C3 at h makes h the closure loop's dominant pole.
      - The settling row.
+   * - HA-6
+     - high
+     - With C3, device mismatch still left a growing ring at ss_m40 with Ix = Iy = −5 uA (samples 36 and 38).
+     - A triode nfet in series with C1 and C2 puts a zero into each follower loop.
+     - The settling_mismatch row.

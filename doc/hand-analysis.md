@@ -195,7 +195,7 @@ The values below come from the short ngspice runs of `lazcell.analysis.devices`,
 
 Both squarers run at half scale. Each loop carries IB/2 = 5 uA in M3 and M4 at zero input and takes half the input current, (Ix + Iy)/2 for squarer a and (Ix - Iy)/2 for squarer b, so each squarer gives IO = Iin^2/(2 IB) and the output paths restore the factor 2. Half scale was chosen with the supply ledger: the same design at full scale carries about 150 uA at the grid's corner before the trims, against 120 uA here. The cost is that an error in a squarer's Iin counts twice at out, which the mismatch ledgers show.
 
-The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) sets the dominant pole of that loop below the level shift's pole. A third, smaller one at h (C3) makes h the dominant pole of the closure loop, so that its crossing lies below the follower loops'. The closure loop's gain gm3/gm4 is 1 at zero input and rises as Iin falls (closure b in the loop ledger, at Iin = -2.5 uA), and without C3 the two loops resonate together and the block does not settle for Ix below about -4 uA; the loop ledger holds each loop alone and cannot show that, which the settle bench judges. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
+The loop is the up-down loop of the paper. M1 and M4 share the source node x1, and M2 and M3 share x2, so each pair sees one source-bulk voltage. The followers M1 and M2 are two loop units each at IB/4 and M3 and M4 are four units, so the loop's bias is IB/2 with every device at one current density at zero input. Each follower is held by a flipped voltage follower whose feedback device (M5, M6) takes its gate from the follower's drain through an nfet level shift (M7, M8), which keeps the follower saturated hot. An nfet gate capacitor in inversion at each follower's drain (C1, C2) sets the dominant pole of that loop below the level shift's pole; its channel goes to vss through a triode nfet (r1, r2, gate at vdd), whose resistance adds a zero to the loop and flattens the follower's closed-loop response. A third, smaller capacitor at h (C3) makes h the dominant pole of the closure loop, so that its crossing lies below the follower loops'. The closure loop's gain gm3/gm4 is 1 at zero input and rises as Iin falls (closure b in the loop ledger, at Iin = -2.5 uA), most where a squarer takes the whole input, and there the follower and closure loops act together; the loop ledger holds each loop alone and cannot show whether the block settles, which the settle bench judges, over mismatch as well. The gate g of M1 and M3 is a narrow diode at IB/4, so x1 sits at the difference of two overdrives and follows the loop's overdrive over temperature.
 
 Every current of the order of IB comes from one reference. The ib pin is a diode of eight units, one unit of which feeds a cascoded pfet reference diode, and every DC feed is a whole number of pfet units at IB/8. The feeds of h and d3 are cascoded to the reference's drain voltage, and the followers' feeds sit close to it.
 
